@@ -1,0 +1,49 @@
+Spemux frame
+.include ip/spemux_core.sp
+.include bench/spemux_logic.inc
+.include bench/spemux_fixture.inc
+
+.param clk_mhz=2.5
+.param period={1u/clk_mhz}
+.param tramp=100n
+.param treset=300n
+.param thold=1.013u
+.param hold_spacing=1
+.param tstop={thold + 7.5*period}
+.param tedge=1n
+
+* taps 0.8 V apart, moving 0.1 V/us through the sampling edge
+vsrc0 src0 0 pwl(0 0.17 {thold-200n} 0.17 {thold+200n} 0.13)
+vsrc1 src1 0 pwl(0 0.93 {thold-200n} 0.93 {thold+200n} 0.97)
+vsrc2 src2 0 pwl(0 0.17 {thold-200n} 0.17 {thold+200n} 0.13)
+vsrc3 src3 0 pwl(0 0.93 {thold-200n} 0.93 {thold+200n} 0.97)
+vsrc4 src4 0 pwl(0 0.17 {thold-200n} 0.17 {thold+200n} 0.13)
+vsrc5 src5 0 pwl(0 0.93 {thold-200n} 0.93 {thold+200n} 0.97)
+vsrc6 src6 0 pwl(0 0.17 {thold-200n} 0.17 {thold+200n} 0.13)
+vsrc7 src7 0 pwl(0 0.93 {thold-200n} 0.93 {thold+200n} 0.97)
+
+.tran 1n {tstop}
+.meas tran supply_current avg i(vdd) from={thold} to={tstop}
+.meas tran bias_voltage avg v(ibias) from={thold} to={tstop}
+.meas tran power_mw param='(-supply_current*vdd + bias_voltage*10u)*1e3'
+
+* Run the transient here and quit, because batch mode would run it again after the control block.
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let sample = v(xcore.sample)
+let track = v(xcore.track)
+let read0 = v(xcore.read0)
+let read1 = v(xcore.read1)
+let read2 = v(xcore.read2)
+let read3 = v(xcore.read3)
+let read4 = v(xcore.read4)
+let read5 = v(xcore.read5)
+let read6 = v(xcore.read6)
+let read7 = v(xcore.read7)
+wrdata frame.dat out clk hold first busy sample track src0 src1 src2 src3 src4 src5 src6 src7
++ read0 read1 read2 read3 read4 read5 read6 read7
+quit
+.endc
+.end

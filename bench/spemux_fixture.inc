@@ -1,0 +1,38 @@
+* Spemux frame fixture
+
+* supply ramp
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+
+* reference and bias with their source impedances
+vvcm vcm_source 0 0.7
+rvcm vcm_source vcm 100
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* inputs from 10 kOhm taps
+rsrc0 src0 in0 10k
+rsrc1 src1 in1 10k
+rsrc2 src2 in2 10k
+rsrc3 src3 in3 10k
+rsrc4 src4 in4 10k
+rsrc5 src5 in5 10k
+rsrc6 src6 in6 10k
+rsrc7 src7 in7 10k
+
+* clock, 50 ns HOLD pulses and the power-on RESET, from 50 Ohm drivers
+vclk clk_source 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2-tedge} {period})
+vhold hold_source 0 pulse(0 {vdd} {thold} {tedge} {tedge} 50n {hold_spacing})
+vreset reset_source 0 pwl(0 0 {tramp} {vdd} {treset} {vdd} {treset+tedge} 0)
+rclk clk_source clk 50
+rhold hold_source hold 50
+rreset reset_source reset 50
+
+* core, sequencer and the ADC's 2 pF sampling capacitor
+xcore in0 in1 in2 in3 in4 in5 in6 in7 vcm ibias out clk hold reset busy first
++ clk_logic hold_logic reset_logic sample_logic busy_logic first_logic
++ read_logic0 read_logic1 read_logic2 read_logic3 read_logic4 read_logic5 read_logic6 read_logic7 vdd 0 spemux_core
+xlogic clk_logic hold_logic reset_logic sample_logic busy_logic first_logic
++ read_logic0 read_logic1 read_logic2 read_logic3 read_logic4 read_logic5 read_logic6 read_logic7 spemux_logic
+xadc out 0 cap_cmim w=36.5u l=36.5u
+cbusy busy 0 20f
+cfirst first 0 20f

@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, its cause and the fix. Figures are from schematic runs of the benches named.
+
+Circuits
+--------
+
+Summing plate above VDD in the read phase
+   At ff, 85 C and 1.08 V, the frame bench showed 7.4 mV of error on every cell that held 0.15 V and was flipped onto a line left at 0.95 V, against 3.2 mV on the first cell, whose line was near VCM. The summing plate rose to 1.29 V when D closed, and S2's PMOS conducted to VCM until the line had slewed. Each slot now begins with C and B closed, so the follower takes the line to VCM before the capacitor is flipped (spemux_flipdelay delays flip behind read). The same run then gave 4.6 mV with a 20 ns preset.
+
+Channel memory from a short preset
+   A 20 ns preset raised the error at typical from 1.7 to 3.8 mV on the 0.15 V cells and the droop bench read 2.5 mV. The follower was still settling from the previous line level when B opened, so the charge left on the inverting input depended on the previous channel. A 40 ns preset removed it (frame bench at typical: 1.65 mV on slot 0 and 1.65 mV on slot 2).
+
+Channel memory through C and B
+   Before the preset existed, the first level of the transfer bench read 1.1 mV off when the line's previous level was 0.55 V away. C closed while B was still closed, so the old line level reached the inverting input while B opened. C now waits for B to open (read gate in spemux_cell), and the error at typical fell from 0.67 to 0.065 mV.
+
+Switch fingers
+   With two fingers of 5 um, the 10 um transmission gate read 1.10 kOhm at 0.55 V in the slow corner against 0.88 kOhm with one finger, because narrow fingers have a higher threshold. The switches use one finger, and the layout must keep it.
+
+Wide single-finger devices
+   A 200 um PMOS drawn as one finger showed a gate voltage of 0.69 V against 0.39 V with 20 fingers. The amplifier keeps its fingers at 5 um or less.
+
+Low crossover when hot
+   The first amplifier crossed over at only 10.3 MHz at ss, 1.08 V, 85 C with wcs capacitors, below the 12 MHz of the settling budget. The input pair was doubled to 8 um (120 uS at 27 C) and the nulling resistor raised to 5.2 kOhm to restore the margin.
+
+Open-loop gain below the 70 dB target
+   The amplifier gives 45 to 58 dB across the output range and corners, because the kit's NMOS has an intrinsic gain of about 35 to 45 even at 4 um, and the output sink cannot be cascoded within the 0.15 V swing. The transfer bench still meets its row with margin (0.08 mV against 1.5 mV at typical), since the error is mostly a gain error that the best-fit line removes. A cascoded input stage is the next step if the model's agreement needs more gain.
+
+Held noise above the stretch target
+   The noise bench gives 198 to 249 uV against 150 uV. Matching the mirror load's gate voltage to the output device keeps the load in weak inversion, so its transconductance is close to the input pair's and its noise nearly doubles the input-referred noise. The nulling resistor adds 68 uV. This is still open.
+
+Benches
+-------
+
+Batch mode runs the transient twice
+   A deck with a .tran line and a control block that says run simulated twice, because batch mode runs the netlist's analyses again after the control block. The frame and feedthrough decks end their control blocks with quit.
+
+Reruns inside one deck
+   Running the feedthrough frames one after another with alterparam and reset in one ngspice session moved every settled output by about 20 mV in the second and third runs, while separate runs of the same frames differed by only 0.4 mV. The feedthrough bench now reads three frames in one transient, the first with steady taps.
+
+DC path of the loop and noise benches
+   Through 1 TOhm, the gate current of the input pair railed the amplifier. Through 100 MOhm, the subthreshold leakage of the open switch B at the fast corner (110 to 140 pA) moved the line by 11 mV. The benches use 10 MOhm, which is still a thousand times the hold capacitor's reactance at crossover, and fail when the DC output is more than 10 mV from its held level.
+
+Floating line in the operating point
+   At the slow corner, a floating line made the operating point fail, and ngspice fell back to a transient operating point. The cell benches start with read high and flip low, so the follower holds the line at VCM through C.
+
+Noise readout
+   ngspice gave wrong per-device noise totals for the OSDI devices, and setplot noise2 always picked the first level's plot. The noise deck reads the named noise components and the plot that is current after each run.
+
+Small figures
+   signoff's unit guard reads a figure far below its limit as a missing prefix. The frame, transfer and droop benches name such figures in as_printed, after their units were checked.
+
+Logic
+-----
+
+Unknown test in Icarus
+   Icarus 13 returns 1 for $isunknown of a concatenation even when every bit is known, which gave 194 false unknowns. The testbench tests the reduction XOR of the outputs for x instead.
+
+vlnggen library name
+   ngspice vlnggen names its library only after a .v argument, writes a bare .so for .sv sources, and exits 0 even when Verilator fails. The Makefile checks that the library exists and renames it. vlnggen also takes --top-module as its own option, so that option is not passed.
+
+Time unit
+   Icarus warned that the RTL had no time unit, and Verilator needs one in every file or in none. Both RTL files carry a timescale.

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. The reviewers had only the requirements and the plan, worked concrete cases through it, and reported faults that they could show. The table keeps each failing case, how severe it is, the fix that went into the design, and the test or run that shows the fix. Where that test is not built yet, the row says so and the item stands on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - If sample is taken as armed and not HOLD, a 200 ns HOLD pulse returns the cells to track before any clock edge sees it, and a 500 ns pulse samples twice.
+     - high
+     - The held flop is clocked by HOLD itself and drives sample. It is cleared only by RESET or at the end of the frame, and the synchroniser samples held.
+     - Icarus sequencer test (HOLD pulses of 50 ns, 300 ns and three periods). The frame bench runs with a 50 ns HOLD pulse.
+   * - R2
+     - RESET in slot 3 with HOLD still high either leaves the cells in hold or lets the stale HOLD level start a second readout.
+     - medium
+     - RESET clears held, and a frame starts only from held, so a stale level starts nothing.
+     - Icarus sequencer test: RESET mid-frame with HOLD high, then HOLD low and a new edge.
+   * - R3
+     - In the read configuration the summing node reaches DC only through off switches, so the operating point of the loop and noise benches sits at a rail.
+     - high
+     - The loop bench closes the DC loop through a large resistor and a source at the held level, and breaks the loop at the inverting input by Tian's method. The noise bench is biased the same way. R15 changes the resistor.
+     - loop bench, which prints the output level and output-stage current beside each margin.
+   * - R4
+     - A 0.3 um read switch of ten squares is several kOhm at 0.55 V in the slow corner. Inside the loop with 2.3 pF it costs about 35 degrees of margin.
+     - high
+     - C is sized for 1 kOhm or less, A and D for 2 kOhm or less, at 0.55 V in the slow corner. The idle junctions of C and D count in the 0.4 pF line allowance.
+     - loop bench at the slow corner, held level 0.55 V included.
+   * - R5
+     - At 85 C the fixed bias gives less transconductance, so a single-pole budget at the slow corner underestimates settling.
+     - medium
+     - The budget is made at 85 C with wcs capacitors: 16 uA tail, 0.7 pF compensation, 73 uS input pair.
+     - frame bench at every corner. The runs at ff, 1.08 V, 85 C and at ss, 1.08 V, 85 C belong to the crossings run, which is not built yet.
+   * - R6
+     - At 0.95 V out and 1.08 V the output PMOS has 0.13 V across it and leaves saturation if sized as a mirror multiple.
+     - medium
+     - The output PMOS is sized near weak inversion (W/L about 400).
+     - transfer bench, which prints the open-loop gain at 0.95 V.
+   * - R7
+     - Reading one cell twice to measure droop injects charge through A between the reads.
+     - medium
+     - Two identical cells are sampled on one edge and each is read once, one in the first slot and one after 1.6 us.
+     - droop bench.
+   * - R8
+     - A level-dependent switch resistance skews the sampling instant between channels, so a moving input reads over 10 mV off.
+     - medium
+     - S1 and S2 are sized for 1 kOhm or less at 0.55 V in the slow corner. The frame inputs move at 0.1 V/us through the sampling edge.
+     - frame bench at every corner (row function).
+   * - R9
+     - Held noise at ff and 85 C comes to 157 uV against 150 uV.
+     - low
+     - Noise is budgeted at 85 C with kT/C over the feedback factor and 0.7 pF of compensation.
+     - noise bench at every corner.
+   * - R10
+     - A model that fits its pedestal at the nine judged levels agrees by construction.
+     - low
+     - The pedestal is fitted at five levels and judged at nine levels of a separate transistor run.
+     - model bench, not built yet.
+   * - R11
+     - The plan gave two to four periods from HOLD to slot 0, but the logic gives two to three.
+     - low
+     - The plan states two to three periods and a 2.8 us frame.
+     - Icarus sequencer test, latency bound.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - At ff, 85 C and 1.08 V, flipping a capacitor that holds 0.15 V onto a line left at 0.95 V lifts the summing plate to about 1.45 V. S2's PMOS then conducts to VCM until the line has slewed, and the lost charge shifts the held value for good.
+     - medium
+     - See the status below.
+     - See the status below.
+   * - R13
+     - With HOLD edges at their minimum spacing, the next HOLD can be captured before the synchroniser has seen a low. No start edge appears, held stays set and BUSY stays high until RESET.
+     - medium
+     - At the end of slot 7 the sequencer also clears the synchroniser and the edge flop, and releases the clear on the next falling edge.
+     - Icarus sequencer test, HOLD at 3.2 us spacing on both sides of a CLK edge.
+   * - R14
+     - Slot 0 starts two or three periods after HOLD depending on where HOLD falls against CLK, and no pin marks it, so an ADC that counts edges can file channel 2 as channel 0.
+     - medium
+     - A new output, FIRST, is high exactly during slot 0. The channel order is defined from it.
+     - Icarus sequencer test. The frame and feedthrough scripts find the slots from CLK and FIRST alone.
+   * - R15
+     - A 1 TOhm DC path cannot carry the summing node's leakage (62 pA at ff and 85 C would need 62 V), so the loop bench biases the amplifier at a rail and reports a margin for a state the cell never uses.
+     - high
+     - The DC path is 100 MOhm, and the loop and noise benches fail when a DC output is more than 10 mV from its held level.
+     - loop and noise benches.

@@ -1,0 +1,79 @@
+"""Frame accuracy and settling."""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import slots  # noqa: E402
+
+
+def measure(table, vdd, settle_fraction):
+    starts, period = slots.slot_starts(table, vdd)
+    time = table["time"]
+
+    # Sampling instant is the last fall of sample before readout
+    falls = slots.crossings(time, table["sample"], vdd / 2, False)
+    falls = falls[falls < starts[0]]
+    if len(falls) == 0:
+        raise slots.MeasureError("sample does not fall before slot 0")
+    instant = float(falls[-1])
+
+    # Compare each settled slot with its input at the sampling instant
+    finals = slots.settled(table, starts)
+    result = {"instant": instant, "period": period, "slots": []}
+    for slot, (begin, end, final) in enumerate(zip(starts[:-1], starts[1:], finals)):
+        source = slots.value_at(time, table[f"src{slot}"], instant)
+        early = slots.value_at(time, table["out"], begin + settle_fraction * (end - begin))
+        result["slots"].append({"source": source, "final": final, "error_mv": 1e3 * (final - source), "settle_mv": 1e3 * abs(early - final)})
+    result["history_mv"] = history(result["slots"])
+    return result
+
+
+def history(found, window=0.01):
+    """Largest spread of error among slots whose inputs were within the window of each other, or None where no two were."""
+    spreads = []
+    for one in found:
+        errors = [other["error_mv"] for other in found if abs(other["source"] - one["source"]) <= window]
+        if len(errors) > 1:
+            spreads.append(max(errors) - min(errors))
+    return max(spreads) if spreads else None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="?", help="wrdata file with time, out, clk, first, sample and src0 to src7")
+    parser.add_argument("--vdd", help="supply in volts (default: SIGNOFF_VDD)")
+    parser.add_argument("--settle-fraction", type=float, default=0.75,
+                        help="point of the slot where settling is judged (150 ns of a 200 ns slot)")
+    arguments = parser.parse_args()
+    try:
+        data = arguments.data or slots.run_file("frame.dat")
+        vdd = slots.setting(arguments.vdd, "SIGNOFF_VDD", "supply")
+        if not 0 < arguments.settle_fraction < 1:
+            raise slots.MeasureError("the settling point must lie inside the slot")
+        table = slots.read_table(data, ["out", "clk", "first", "sample", *(f"src{slot}" for slot in range(slots.SLOTS))])
+        print(f"settling: {len(table['time'])} points from {data}")
+        result = measure(table, vdd, arguments.settle_fraction)
+    except slots.MeasureError as error:
+        slots.fail("settling", error)
+
+    print(f"settling: sampled at {result['instant'] * 1e6:.4f} us, clock period {result['period'] * 1e9:.1f} ns")
+    for slot, values in enumerate(result["slots"]):
+        print(f"slot{slot}_v = {values['final']:.6f}")
+        print(f"slot{slot}_error_mv = {values['error_mv']:.4f}")
+        print(f"slot{slot}_settle_mv = {values['settle_mv']:.4f}")
+    errors = [abs(values["error_mv"]) for values in result["slots"]]
+    settles = [values["settle_mv"] for values in result["slots"]]
+    print(f"worst_error_slot = {errors.index(max(errors))}")
+    print(f"worst_settle_slot = {settles.index(max(settles))}")
+    print(f"max_error_mv = {max(errors):.4f}")
+    print(f"settle_error_mv = {max(settles):.4f}")
+    if result["history_mv"] is None:
+        print("settling: no two slots share an input level, so history_mv is not measured")
+    else:
+        print(f"history_mv = {result['history_mv']:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,11 @@
+import subprocess
+
+from conftest import ROOT, figures
+
+
+def test_sequencer_testbench_passes():
+    done = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = figures(done.stdout)
+    assert "sequencer_failures" in found, done.stdout
+    assert found["sequencer_failures"] == 0, done.stdout

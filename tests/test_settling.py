@@ -1,0 +1,82 @@
+import pytest
+
+import frames
+from frames import CASES
+
+KNOWN = ["frame_nominal.json", "frame_worst_first.json", "frame_worst_last.json", "frame_10msps.json",
+         "frame_history.json", "frame_history_late.json"]
+
+
+@pytest.mark.parametrize("name", KNOWN)
+def test_known_answers(tmp_path, script, name):
+    spec = frames.case(name)
+    data = frames.write(tmp_path / "frame.dat", frames.frame(spec))
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"])
+    assert code == 0, errors
+    for figure, value in spec["expect"].items():
+        assert found[figure] == pytest.approx(value, abs=0.02), figure
+
+
+def test_every_slot_printed(tmp_path, script):
+    spec = frames.case("frame_nominal.json")
+    data = frames.write(tmp_path / "frame.dat", frames.frame(spec))
+    _, found, _ = script("settling.py", data, "--vdd", spec["vdd"])
+    for slot, (level, error) in enumerate(zip(spec["levels"], spec["errors_mv"])):
+        assert found[f"slot{slot}_v"] == pytest.approx(level + error * 1e-3, abs=2e-5)
+        assert found[f"slot{slot}_error_mv"] == pytest.approx(error, abs=0.02)
+
+
+def test_reads_signoff_environment(tmp_path, script):
+    spec = frames.case("frame_nominal.json")
+    frames.write(tmp_path / "frame.dat", frames.frame(spec))
+    code, found, errors = script("settling.py", env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
+    assert code == 0, errors
+    assert found["max_error_mv"] == pytest.approx(3.5, abs=0.02)
+
+
+def test_first_after_falling_edge_fails(tmp_path, script):
+    spec = frames.case("frame_first_falling.json")
+    data = frames.write(tmp_path / "frame.dat", frames.frame(spec))
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"])
+    assert code != 0 and "falling" in errors
+    assert "max_error_mv" not in found
+
+
+def test_frame_cut_short_fails(tmp_path, script):
+    spec = frames.case("frame_nominal.json")
+    table = frames.frame(spec)
+    keep = table["time"] < 2.8e-6
+    data = frames.write(tmp_path / "frame.dat", {name: values[keep] for name, values in table.items()})
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"])
+    assert code != 0 and "slot 7" in errors
+    assert not found
+
+
+@pytest.mark.parametrize("name, says", [("frame_garbled.dat", "not numeric"), ("frame_short_row.dat", "fields"),
+                                        ("frame_no_first.dat", "no column first")])
+def test_garbled_input_fails(script, name, says):
+    code, found, errors = script("settling.py", CASES / name, "--vdd", 1.2)
+    assert code != 0 and says in errors
+    assert not found
+
+
+def test_missing_input_fails(tmp_path, script):
+    code, found, errors = script("settling.py", tmp_path / "frame.dat", "--vdd", 1.2)
+    assert code != 0 and "cannot read" in errors
+    code, found, errors = script("settling.py")
+    assert code != 0 and not found
+
+
+def test_missing_supply_fails(tmp_path, script):
+    spec = frames.case("frame_nominal.json")
+    data = frames.write(tmp_path / "frame.dat", frames.frame(spec))
+    code, found, errors = script("settling.py", data)
+    assert code != 0 and "SIGNOFF_VDD" in errors
+
+
+def test_history_needs_repeated_levels(tmp_path, script):
+    spec = frames.case("frame_nominal.json")
+    data = frames.write(tmp_path / "frame.dat", frames.frame(spec))
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"])
+    assert code == 0, errors
+    assert "history_mv" not in found
