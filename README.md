@@ -19,18 +19,20 @@ Every figure below comes from `signoff sim signoff/spemux.toml BENCH --corner CO
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| function (largest slot error) | 10 mV | 2.02 mV | 2.73 mV | 2.26 mV | frame |
+| function, largest slot error | 10 mV | 2.02 mV | 2.73 mV | 2.26 mV | frame |
 | settling, 150 ns into the slot | 1 mV | 0.056 mV | 0.19 mV | 0.084 mV | frame |
 | power | 1.6 mW | 0.96 mW | | | frame |
-| history (own row) | 1 mV | 0.024 mV | 0.007 mV | 0.098 mV | frame |
-| history at ff, 85 C, 1.08 V (own row) | 1 mV | | | 0.064 mV | frame |
-| transfer, distance from best-fit line | 1.5 mV | 0.076 mV | | | transfer |
-| hold droop over 1.6 us | 0.5 mV | 0.041 mV | | | droop |
+| history, own row | 1 mV | 0.024 mV | 0.007 mV | 0.098 mV | frame |
+| history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.064 mV | frame |
+| transfer, distance from the best-fit line | 1.5 mV | 0.076 mV | 0.061 mV | 0.096 mV | transfer |
+| feedthrough, largest move of a read output | 1 mV | 0.40 mV | 0.37 mV | 0.46 mV | feedthrough |
+| offset yield, 40 mismatch samples within 10 mV | 38 of 40 | | 40 of 40 (sigma 1.9 mV) | | offset |
+| hold droop over 1.6 us | 0.5 mV | 0.041 mV | | 0.136 mV | droop |
 | phase margin, worst held level | 55 deg | 68.8 deg | 67.5 deg | 67.9 deg | loop |
 | held noise, estimate (stretch) | 150 uV | 216 uV | 198 uV | 249 uV | noise |
-| settling at 10 MS/s, 75 ns (stretch) | 1 mV | 91 mV | | | frame at clk_mhz = 5 |
+| settling at 10 MS/s, 75 ns into the slot (stretch) | 1 mV | 91 mV | | | frame at 5 MHz |
 
-The slow and fast figures of the loop and noise benches, and the offset samples, were run with the first cut of the amplifier, before the line preset was added. The preset does not touch the read loop that these benches build. The whole table is made again by `make check`, whose report is build/signoff/spemux/report.json.
+The feedthrough figure is set by the estimated 1 fF between each input wire and its summing plate, which the layout must keep. `make check` makes the whole table again, and its report is build/signoff/spemux/report.json.
 
 ![One frame at typical](doc/frame_tt.png)
 
