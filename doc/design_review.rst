@@ -86,7 +86,7 @@ Second review
    * - R12
      - At ff, 85 C and 1.08 V, flipping a capacitor that holds 0.15 V onto a line left at 0.95 V lifts the summing plate to about 1.45 V. S2's PMOS then conducts to VCM until the line has slewed, and the lost charge shifts the held value for good.
      - medium
-     - Each slot opens with C and B closed for about 40 ns (spemux_flipdelay), so the follower takes the line to VCM before A and D flip the capacitor. At ff, 85 C and 1.08 V the summing plate then peaks at 1.14 V instead of 1.29 V, and the cells read after a 0.95 V line err by 2.9 mV instead of 7.4 mV. A 20 ns preset was too short (see the design notes).
+     - Each slot opens with C and B closed for about 40 ns (spemux_flipdelay), so the follower takes the line to VCM before A and D flip the capacitor. In the frame bench on the schematic at ff, 85 C and 1.08 V, the summing plate then peaks at 1.14 V instead of 1.29 V, and the cells read after a 0.95 V line err by 2.9 mV instead of 7.4 mV. A 20 ns preset was too short (see the design notes).
      - frame bench, own rows history (every corner) and history_low_supply (ff, 85 C, 1.08 V).
    * - R13
      - With HOLD edges at their minimum spacing, the next HOLD can be captured before the synchroniser has seen a low. No start edge appears, held stays set and BUSY stays high until RESET.
