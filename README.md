@@ -61,7 +61,7 @@ Each slot opens with the cell's amplifier as a follower driving the line to VCM 
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and that is the verdict `make check` gives now, with 12 of the 17 binding items met and the five rows that have no bench yet pending.
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and that is the verdict `make check` gives now, with 12 of the 17 items of its spec check met and the five rows that have no bench yet pending.
 
 Two commands do everything:
 
