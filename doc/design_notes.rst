@@ -7,10 +7,10 @@ Circuits
 --------
 
 Summing plate above VDD in the read phase
-   At ff, 85 C and 1.08 V, the frame bench showed 7.4 mV of error on every cell that held 0.15 V and was flipped onto a line left at 0.95 V, against 3.2 mV on the first cell, whose line was near VCM. The summing plate rose to 1.29 V when D closed, and S2's PMOS conducted to VCM until the line had slewed. Each slot now begins with C and B closed, so the follower takes the line to VCM before the capacitor is flipped (spemux_flipdelay delays flip behind read). The same run then gave 4.6 mV with a 20 ns preset.
+   At ff, 85 C and 1.08 V, the frame bench showed 7.4 mV of error on every cell that held 0.15 V and was flipped onto a line left at 0.95 V, against 3.2 mV on the first cell, whose line was near VCM. The summing plate rose to 1.29 V when D closed, and S2's PMOS conducted to VCM until the line had slewed. Each slot now begins with C and B closed, so the follower takes the line to VCM before the capacitor is flipped (spemux_flipdelay delays flip behind read). The same run then gave 4.6 mV with a 20 ns preset and 2.9 mV with the 40 ns preset that the design keeps.
 
 Channel memory from a short preset
-   A 20 ns preset raised the error at typical from 1.7 to 3.8 mV on the 0.15 V cells and the droop bench read 2.5 mV. The follower was still settling from the previous line level when B opened, so the charge left on the inverting input depended on the previous channel. A 40 ns preset removed it (frame bench at typical: 1.65 mV on slot 0 and 1.65 mV on slot 2).
+   A 20 ns preset raised the error at typical from 1.7 to 3.8 mV on the 0.15 V cells and the droop bench read 2.5 mV. The follower was still settling from the previous line level when B opened, so the charge left on the inverting input depended on the previous channel. A 40 ns preset removed it (frame bench at typical: 1.63 mV on slot 0 and 1.65 mV on slot 2).
 
 Channel memory through C and B
    Before the preset existed, the first level of the transfer bench read 1.1 mV off when the line's previous level was 0.55 V away. C closed while B was still closed, so the old line level reached the inverting input while B opened. C now waits for B to open (read gate in spemux_cell), and the error at typical fell from 0.67 to 0.065 mV.
