@@ -11,7 +11,7 @@ PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl logic check frame-plot
+.PHONY: rtl logic check frame-plot crossings
 
 # Build the d_cosim library
 rtl: $(COSIM_DIR)/spemux_cosim.so
@@ -37,7 +37,7 @@ $(ICARUS_DIR)/spemux_sequencer_tb.vvp: $(SEQUENCER_SOURCES) tests/rtl/spemux_seq
 	iverilog -g2012 -Wall -o $@ $^
 
 # Run sign-off on every configuration, then the script tests
-check: rtl
+check: rtl layout
 	@echo "Open items, from signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -47,6 +47,51 @@ check: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Simulate one frame at typical and plot it
-frame-plot: rtl
+frame-plot: rtl layout
 	signoff sim signoff/spemux.toml frame --corner tt --out build/frame
 	$(PYTHON) scripts/plot_frame.py build/frame/spec/frame/tt/frame.dat doc/frame_tt.png
+
+# Run the shortest bench of each block once at the crossings of the ranges
+# The frame runs pin vdd and clk_mhz to each corner's own, so that the rows
+# which move them add no second frame at the same crossing. signoff refuses a
+# single mismatch sample, so offset runs once without mismatch. Pass
+# SIM_FLAGS=--schematic to keep the schematic pair where a layout exists.
+CROSSINGS_LOW  := slow_hot,slow_hot_bcs,fast_low,fast_low_wcs,slow_bcs
+CROSSINGS_HIGH := fast_cold,fast_wcs
+SIM_FLAGS      ?=
+
+crossings: rtl layout
+	@status=0; \
+	signoff sim bench/crossings.toml loop transfer droop offset --corner $(CROSSINGS_LOW),$(CROSSINGS_HIGH) \
+		--samples 0 $(SIM_FLAGS) -j $(JOBS) --out build/crossings/cells || status=1; \
+	signoff sim bench/crossings.toml frame --corner $(CROSSINGS_LOW) --at vdd=1.08 --at clk_mhz=2.5 \
+		$(SIM_FLAGS) -j $(JOBS) --out build/crossings/frame_low || status=1; \
+	signoff sim bench/crossings.toml frame --corner $(CROSSINGS_HIGH) --at vdd=1.32 --at clk_mhz=2.5 \
+		$(SIM_FLAGS) -j $(JOBS) --out build/crossings/frame_high || status=1; \
+	exit $$status
+
+# Draw the pair in batch Magic and add the EXTBlock that Magic leaves out
+# Magic runs in an emptied folder, so no stale .mag of a block is read back.
+LAYOUT_DIR     := build/layout
+LAYOUT_SOURCES := layout/spemux_pair.tcl layout/spemux_ota.tcl layout/spemux_switches.tcl
+MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KIT_LAYERS     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+.PHONY: layout layout-plot
+
+layout: $(LAYOUT_DIR)/spemux_pair.gds
+
+$(LAYOUT_DIR)/spemux_pair.gds: $(LAYOUT_SOURCES) scripts/add_extblock.py
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	@echo "magic layout/spemux_pair.tcl, log in $(LAYOUT_DIR)/magic.log"
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+		$(abspath layout/spemux_pair.tcl) < /dev/null > magic.log 2>&1
+	@grep "^spemux_pair:" $(LAYOUT_DIR)/magic.log
+	@test -f $@ || { tail -20 $(LAYOUT_DIR)/magic.log; echo "magic wrote no GDS"; exit 1; }
+	klayout -zz -r scripts/add_extblock.py -rd gds=$@
+
+# Picture of the drawn pair for the README
+layout-plot: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=$(LAYOUT_DIR)/spemux_pair.gds \
+		-rd png=doc/spemux_pair.png -rd lyp=$(KIT_LAYERS)

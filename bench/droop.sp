@@ -1,4 +1,4 @@
-Spemux hold droop of a cell pair
+Spemux hold droop
 
 .include ip/spemux_pair.sp
 .include ip/spemux_buffer.sp
@@ -10,15 +10,18 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * control sources
-* Both pairs sample on one edge at 450 ns. Cell 0 is read in the slot from
-* 550 ns and cell 1 in the slot 1.6 us later.
+* Four identical pairs sample on one edge at 450 ns. At each level, cell 0 of
+* one pair is read in the slot from 550 ns and cell 0 of the other in the slot
+* 1.6 us later, so the two reads differ by hold time alone. Cells 0 and 1 of a
+* drawn pair are not identical in their wiring, so the bench never compares
+* them. Cell 1 of every pair holds and is not read.
 vsample samplesrc vss pwl(0 {vdd} 450n {vdd} 451n 0)
 * Read starts high with flip low, so the follower holds the line at VCM
 * through C and the operating point has no floating node.
 * flip follows read by the preset time of spemux_flipdelay
 vfirst firstsrc vss pwl(0 0 590n 0 591n {vdd} 750n {vdd} 751n 0)
 vfirstread firstreadsrc vss pwl(0 {vdd} 10n {vdd} 11n 0 550n 0 551n {vdd} 750n {vdd} 751n 0)
-vlast lastsrc vss pwl(0 0 2150n 0 2151n {vdd} 2350n {vdd} 2351n 0)
+vlast lastsrc vss pwl(0 {vdd} 10n {vdd} 11n 0 2150n 0 2151n {vdd} 2350n {vdd} 2351n 0)
 vlastflip lastflipsrc vss pwl(0 0 2190n 0 2191n {vdd} 2350n {vdd} 2351n 0)
 rsample samplesrc sampledrv 500
 rfirst firstsrc firstdrv 500
@@ -52,25 +55,27 @@ xline out vcm vdd vss spemux_line_of_pair
 
 vlow low vss 0.15
 vhigh high vss 0.95
-xlow low outlow sample track read0 flip0 read1 flip1 vdd vss droop_line
-xhigh high outhigh sample track read0 flip0 read1 flip1 vdd vss droop_line
+xlowfirst low outlowfirst sample track read0 flip0 vss vss vdd vss droop_line
+xlowlast low outlowlast sample track read1 flip1 vss vss vdd vss droop_line
+xhighfirst high outhighfirst sample track read0 flip0 vss vss vdd vss droop_line
+xhighlast high outhighlast sample track read1 flip1 vss vss vdd vss droop_line
 
 .control
-save outlow outhigh
+save outlowfirst outlowlast outhighfirst outhighlast
 tran 0.5n 2360n 0 2n
-linearize v(outlow) v(outhigh)
+linearize v(outlowfirst) v(outlowlast) v(outhighfirst) v(outhighlast)
 
 * first and last reads at both levels
 let ifirst = 749e-9/0.5e-9
 let iearly = 700e-9/0.5e-9
 let ilast = 2349e-9/0.5e-9
 let ilate = 2300e-9/0.5e-9
-let first_015 = v(outlow)[ifirst]
-let last_015 = v(outlow)[ilast]
-let first_095 = v(outhigh)[ifirst]
-let last_095 = v(outhigh)[ilast]
-let settle_015 = abs(v(outlow)[iearly] - first_015) + abs(v(outlow)[ilate] - last_015)
-let settle_095 = abs(v(outhigh)[iearly] - first_095) + abs(v(outhigh)[ilate] - last_095)
+let first_015 = v(outlowfirst)[ifirst]
+let last_015 = v(outlowlast)[ilast]
+let first_095 = v(outhighfirst)[ifirst]
+let last_095 = v(outhighlast)[ilast]
+let settle_015 = abs(v(outlowfirst)[iearly] - first_015) + abs(v(outlowlast)[ilate] - last_015)
+let settle_095 = abs(v(outhighfirst)[iearly] - first_095) + abs(v(outhighlast)[ilate] - last_095)
 let settle_mv = 1000*max(settle_015, settle_095)
 let droop_015_mv = 1000*abs(last_015 - first_015)
 let droop_095_mv = 1000*abs(last_095 - first_095)

@@ -22,6 +22,9 @@ vsrc5 src5 0 pwl(0 0.93 {thold-200n} 0.93 {thold+200n} 0.97)
 vsrc6 src6 0 pwl(0 0.17 {thold-200n} 0.17 {thold+200n} 0.13)
 vsrc7 src7 0 pwl(0 0.93 {thold-200n} 0.93 {thold+200n} 0.97)
 
+* KLU solves the extracted pairs about a tenth faster than the default solver,
+* with the same figures.
+.option klu
 .tran 1n {tstop}
 .meas tran supply_current avg i(vdd) from={thold} to={tstop}
 .meas tran bias_voltage avg v(ibias) from={thold} to={tstop}
@@ -42,8 +45,17 @@ let read4 = v(xcore.read4)
 let read5 = v(xcore.read5)
 let read6 = v(xcore.read6)
 let read7 = v(xcore.read7)
+let flip0 = v(xcore.flip0)
+let flip1 = v(xcore.flip1)
+let flip2 = v(xcore.flip2)
+let flip3 = v(xcore.flip3)
+let flip4 = v(xcore.flip4)
+let flip5 = v(xcore.flip5)
+let flip6 = v(xcore.flip6)
+let flip7 = v(xcore.flip7)
 wrdata frame.dat out clk hold first busy sample track src0 src1 src2 src3 src4 src5 src6 src7
 + read0 read1 read2 read3 read4 read5 read6 read7
++ flip0 flip1 flip2 flip3 flip4 flip5 flip6 flip7
 quit
 .endc
 .end

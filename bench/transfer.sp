@@ -4,6 +4,7 @@ Spemux transfer through one cell
 .include ip/spemux_buffer.sp
 .include ip/spemux_delay.sp
 .include bench/spemux_line.inc
+.include bench/spemux_wires.inc
 
 .param period=800n tsample=450n tslot=550n slot=200n
 * flip follows read by the preset time of spemux_flipdelay
@@ -46,6 +47,7 @@ xbtrack trackdly track vdd vss spemux_buffer
 
 * cell under test
 xcell in vcm out sample track read flip ibias vdd vss spemux_cell
+xwires in xcell.sum xcell.sig xcell.inn xcell.aout out sample track read flip vss spemux_cell_wires
 
 * idle cells, line wiring and the ADC
 xline out vcm vdd vss spemux_line_of_cell

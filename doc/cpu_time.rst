@@ -1,35 +1,40 @@
 CPU time of the benches
 =======================
 
-Each bench was run once at the typical corner with `signoff sim signoff/spemux.toml BENCH --corner tt`, one ngspice thread a run, on the schematic. The times are the wall time from the start of the ngspice run to the end of its log, on an 8-core machine that was running other single-threaded simulations at the same time, so they stand close to the CPU time of the run. The logic bench was timed with `time make -s logic`.
+Each bench was run with `signoff sim CONFIG BENCH --corner CORNER`, one ngspice thread a run. The times are the wall time from the start of the ngspice run to the end of its log, on an 8-core machine that was running two to four other single-threaded simulations at the same time, so they stand close to the CPU time of the run. The frame, feedthrough, droop and pair benches simulate the extracted pair, the others the schematic. The logic bench was timed with `time make -s logic`.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - what one run simulates
-     - time of one run at tt
+     - time of one run
    * - frame
      - the whole core with the sequencer in d_cosim, 4.0 us
-     - 207 s
+     - 6.9 min at tt with KLU, 7.6 min with the default solver (207 s on the schematic)
    * - feedthrough
-     - three frames of the whole core in one transient, 10.8 us
-     - 510 s
+     - three frames of the whole core in one transient, 10.0 us
+     - 18 min at slow with KLU; the former 10.8 us run took 28 min at tt without it (510 s on the schematic)
+   * - pair
+     - one extracted pair on the loaded line, two slots, 0.96 us
+     - 18 s at each corner
    * - transfer
      - one cell on the loaded line at nine levels, 7.2 us, and three AC runs
-     - 33 s
+     - 40 s at tt
    * - droop
      - two pairs on their lines, 2.4 us
-     - 20 s
+     - 20 s at tt on the schematic
    * - offset
      - one cell, one mismatch sample, 0.8 us
      - 4 s a sample, 40 samples at the slow corner
    * - loop
-     - operating points and two AC runs at each of three held levels
-     - 6 s
+     - operating points and AC runs of the read loop at three held levels, the preset follower and the idle follower
+     - 5 s at tt
    * - noise
      - operating points and noise runs at three held levels
-     - 5 s
+     - 5 s at tt
    * - logic
      - the Icarus sequencer test, 68 us of simulated time
      - under 1 s
+
+The extracted pair holds about 560 wiring capacitors, and the frame and feedthrough benches need about 2.5 times the CPU time per time point that the schematic did, with the same number of points. The feedthrough bench is the longest run of CI, so its first HOLD comes at 613 ns and the frames are 3.2 us apart, the shortest spacing the pins allow. Both step directions and every corner are kept.

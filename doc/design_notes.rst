@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built, its cause and the fix. Figures are from schematic runs of the benches named.
+Each note records a failure met while the design was built, its cause and the fix. Figures are from schematic runs of the benches named, unless a note says extracted.
 
 Circuits
 --------
@@ -62,3 +62,24 @@ vlnggen library name
 
 Time unit
    Icarus warned that the RTL had no time unit, and Verilator needs one in every file or in none. Both RTL files carry a timescale.
+
+Layout
+------
+
+Via4 too close to the Miller capacitor
+   Magic reported MIM.i where the amplifier's first via stack to the Miller capacitor's bottom plate sat in the 0.6 um Metal5 margin round the MIM. Via4 must stay 0.81 um from the MIM, so the bottom plate is now reached through a Metal5 tab on its left side, where the stack lands on the output wire.
+
+Outline read in the wrong unit
+   The outline of the amplifier came out 12 mm wide, because Magic read the FIXED_BBOX property in microns while the session's units were microns. Each block now sets its outline while the units are internal (5 nm).
+
+EXTBlock missing over the nulling resistor
+   Magic writes the rppd body on PolyRes (128/0) and only its heads on GatPoly, and it writes no EXTBlock. A first fix that grew only the GatPoly shapes left the body uncovered. scripts/add_extblock.py now covers both, and `make layout` runs it on the pair's GDS.
+
+Coupling between the two summing nets
+   The first capacitor row gave 10.2 fF from sum0 to sum1, because each TopMetal1 summing bus came within 1.7 um of the other cell's top plates. Each bus now keeps to the outer half of its band, which gives 8.2 fF. The rest is between neighbouring top plates 2.2 um apart, which the pair's 120 um width leaves no room to widen.
+
+Stale blocks read back by Magic
+   A rerun in a folder where an older top-cell .mag had been saved made Magic load that file, and the generated devices came out empty. `make layout` runs Magic in an emptied build/layout and writes only GDS.
+
+Metal2 risers too close
+   The first assembly ran 0.4 um risers from the switch block's vcm and sample stubs, which stand 0.6 um apart, and Magic reported M2.b. The risers of the pair are 0.3 um wide.

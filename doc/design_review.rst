@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. The reviewers had only the requirements and the plan, worked concrete cases through it, and reported faults that they could show. The table keeps each failing case, how severe it is, the fix that went into the design, and the test or run that shows the fix. Where that test is not built yet, the row says so and the item stands on the pending list.
+The plan was reviewed twice before and during the first cut, and the first cut once more before the pair was drawn. The reviewers had only the requirements and the plan, worked concrete cases through it, and reported faults that they could show. The table keeps each failing case, how severe it is, the fix that went into the design, and the test or run that shows the fix. Where that test is not built yet, the row says so and the item stands on the pending list.
 
 First review
 ------------
@@ -38,8 +38,8 @@ First review
    * - R5
      - At 85 C the fixed bias gives less transconductance, so a single-pole budget at the slow corner underestimates settling.
      - medium
-     - The budget is made at 85 C with wcs capacitors: 16 uA tail, 0.7 pF compensation, 73 uS input pair.
-     - frame bench at every corner. The runs at ff, 1.08 V, 85 C and at ss, 1.08 V, 85 C belong to the crossings run, which is not built yet.
+     - The budget is made at 85 C with wcs capacitors: 16 uA tail and 0.7 pF compensation. The input pair was built for 120 uS at 27 C, above the plan's 73 uS, to keep the loop crossover above 12 MHz at 85 C.
+     - frame bench at every corner, and the crossings run (see R17).
    * - R6
      - At 0.95 V out and 1.08 V the output PMOS has 0.13 V across it and leaves saturation if sized as a mirror multiple.
      - medium
@@ -101,5 +101,48 @@ Second review
    * - R15
      - A 1 TOhm DC path cannot carry the summing node's leakage (62 pA at ff and 85 C would need 62 V), so the loop bench biases the amplifier at a rail and reports a margin for a state the cell never uses.
      - high
-     - The DC path is 100 MOhm, and the loop and noise benches fail when a DC output is more than 10 mV from its held level.
+     - The DC path was built as 10 MOhm, because switch B's leakage at the fast corner moved the line by 11 mV through 100 MOhm. The loop and noise benches fail when a DC output is more than 10 mV from its held level.
      - loop and noise benches.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - The amplifier also runs as a follower with a feedback factor of 1, with B and C closed while it presets the line and with B alone while it idles. No bench measured those loops.
+     - low
+     - The loop bench measures all three configurations. phase_margin_deg is the worst of the read and preset loops, which both carry the line and 2 pF, and the idle margin is printed beside it as idle_margin_deg.
+     - loop bench at every corner.
+   * - R17
+     - The preset came from a long-channel RC that lengthens at slow process. At slow process, 85 C and 1.08 V the preset lasted about 80 ns and the frame missed settling (5.68 mV at 150 ns), while loop margin and transfer held.
+     - high
+     - See the crossings run for the mend of the preset. The preset length and the settle error are printed at each crossing and on the extracted pair.
+     - own row settling_hot_low_supply (slow, 85 C), the crossings run, and the frame bench on the extracted pair at every corner.
+   * - R18
+     - This table gave 100 MOhm for the DC path of the loop and noise benches and 73 uS for the input pair, where 10 MOhm and 120 uS were built.
+     - low
+     - R5 and R15 state what was built.
+     - this document.
+   * - R19
+     - spemux_cell held its estimated wire loads as ideal capacitors, which fail LVS of the drawn pair.
+     - medium
+     - The loads moved to a bench include (spemux_cell_wires) that only schematic runs of one cell add, by the cell's inner net names. The cell and the pair hold devices only.
+     - LVS of the pair in its analog configuration.
+   * - R20
+     - Feedthrough is set by the coupling between each input wire and its summing plate. Each femtofarad costs about 0.4 mV of the 1 mV row.
+     - medium
+     - In the drawn pair the summing node is the top plate of the hold capacitor, and IN runs away from it.
+     - feedthrough bench on the extracted pair at every corner.
+   * - R21
+     - Between frames no cell drives the line, so it floats. An ADC that samples outside BUSY reads an undefined level.
+     - low
+     - The datasheet states that OUT is valid only in slots and is undriven between frames.
+     - datasheet, not written yet.

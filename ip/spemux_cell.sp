@@ -9,8 +9,14 @@
 xota vcm inn aout ibias vdd vss spemux_ota
 
 * hold capacitor
-* 25.76 um square gives 1.00 pF with the fringe term at typical.
-xhold sum sig cap_cmim w=25.76u l=25.76u
+* Four units of 12.86 um square give 1.00 pF with the fringe term at typical.
+* The top plate is the summing node, so the signal plate shields it from the
+* substrate. The drawn pair places the eight units of both cells in one
+* common-centroid row.
+xhold0 sum sig cap_cmim w=12.86u l=12.86u
+xhold1 sum sig cap_cmim w=12.86u l=12.86u
+xhold2 sum sig cap_cmim w=12.86u l=12.86u
+xhold3 sum sig cap_cmim w=12.86u l=12.86u
 
 * sampling switches
 * 10 um gates are 0.88 kOhm at 0.55 V in the slow corner.
@@ -74,17 +80,5 @@ xreadp2 read_gated allow vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 xclosecn close_c read_gated vss vss sg13_lv_nmos w=1u l=0.13u
 xclosecp close_c read_gated vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* estimated wire loads
-cwsum sum vss 5f
-cwsig sig vss 15f
-cwfeed in sum 1f
-cwinn inn vss 3f
-cwaout aout vss 5f
-cwline out vss 20f
-cwsample sample vss 10f
-cwtrack track vss 10f
-cwread read vss 5f
-cwflip flip vss 5f
 
 .ends spemux_cell

@@ -37,15 +37,16 @@ xfirst first_logic first vdd vss spemux_buffer
 * Each slot opens with C and B closed, so the follower takes the line to VCM
 * before the capacitor is flipped. Flipped onto a line left at 0.95 V, a cell
 * holding 0.15 V would lift its summing plate above VDD and lose charge
-* through S2.
-xflip0 read0 flip0 vdd vss spemux_flipdelay
-xflip1 read1 flip1 vdd vss spemux_flipdelay
-xflip2 read2 flip2 vdd vss spemux_flipdelay
-xflip3 read3 flip3 vdd vss spemux_flipdelay
-xflip4 read4 flip4 vdd vss spemux_flipdelay
-xflip5 read5 flip5 vdd vss spemux_flipdelay
-xflip6 read6 flip6 vdd vss spemux_flipdelay
-xflip7 read7 flip7 vdd vss spemux_flipdelay
+* through S2. Each delay times its preset from the bias of the cell it
+* flips.
+xflip0 read0 flip0 bias0 vdd vss spemux_flipdelay
+xflip1 read1 flip1 bias1 vdd vss spemux_flipdelay
+xflip2 read2 flip2 bias2 vdd vss spemux_flipdelay
+xflip3 read3 flip3 bias3 vdd vss spemux_flipdelay
+xflip4 read4 flip4 bias4 vdd vss spemux_flipdelay
+xflip5 read5 flip5 bias5 vdd vss spemux_flipdelay
+xflip6 read6 flip6 bias6 vdd vss spemux_flipdelay
+xflip7 read7 flip7 bias7 vdd vss spemux_flipdelay
 
 * bias distribution
 xbias ibias bias0 bias1 bias2 bias3 bias4 bias5 bias6 bias7 vdd vss spemux_bias

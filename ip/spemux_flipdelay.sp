@@ -1,14 +1,27 @@
 * Spemux flip delay
 
-.subckt spemux_flipdelay read flip vdd vss
+.subckt spemux_flipdelay read flip ibias vdd vss
 
-* slow-falling ramp
-* A long weak NMOS discharges the MIM slowly after read rises, so flip waits
-* about 40 ns while the follower takes the line to VCM and settles. The PMOS recharges
-* the MIM at once when read falls, so flip opens with read.
-xrampn ramp read vss vss sg13_lv_nmos w=0.3u l=18u
+* ramp current
+* The sink is one 2 um by 2 um finger of the cell's own bias diode, so it draws
+* about 1 uA at every corner and the preset follows C/I, as the follower's
+* slewing does, rather than a long channel's mobility.
+xsink tap ibias vss vss sg13_lv_nmos w=2u l=2u
+
+* read switch
+* It gates the sink's drain, not its gate, to keep the read edges off the
+* amplifier's bias. At minimum size it drops only millivolts at 1 uA.
+xgate ramp read tap vss sg13_lv_nmos w=1u l=0.13u
+
+* ramp reset
+* A minimum PMOS recharges the MIM within a few nanoseconds of read falling.
 xrampp ramp read vdd vdd sg13_lv_pmos w=1u l=0.13u
-xramp ramp vss cap_cmim w=10u l=10u
+
+* ramp capacitor
+* 7.5 um square is 86 fF, which 1 uA takes to the late inverter's threshold in
+* 43 ns at typical. A MIM follows the line's own MIM load through the wcs and
+* bcs corners, and it is about twenty times the junctions on the ramp.
+xramp ramp vss cap_cmim w=7.5u l=7.5u
 
 * late copy
 xlaten late ramp vss vss sg13_lv_nmos w=0.5u l=0.13u

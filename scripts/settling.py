@@ -27,7 +27,36 @@ def measure(table, vdd, settle_fraction):
         early = slots.value_at(time, table["out"], begin + settle_fraction * (end - begin))
         result["slots"].append({"source": source, "final": final, "error_mv": 1e3 * (final - source), "settle_mv": 1e3 * abs(early - final)})
     result["history_mv"] = history(result["slots"])
+    result["presets"] = presets(table, starts, vdd) if "flip0" in table else None
     return result
+
+
+def presets(table, starts, vdd):
+    """Time from the rise of each slot's read enable to the rise of its flip enable."""
+    time, level = table["time"], vdd / 2
+    found = []
+    for slot, (begin, end) in enumerate(zip(starts[:-1], starts[1:])):
+        reads = slots.crossings(time, table[f"read{slot}"], level, True)
+        reads = reads[(reads >= begin) & (reads < end)]
+        if len(reads) == 0:
+            raise slots.MeasureError(f"read{slot} does not rise in slot {slot}")
+        flips = slots.crossings(time, table[f"flip{slot}"], level, True)
+        flips = flips[(flips >= reads[0]) & (flips < end)]
+        if len(flips) == 0:
+            raise slots.MeasureError(f"flip{slot} does not rise in slot {slot}")
+        found.append(float(flips[0] - reads[0]))
+    return found
+
+
+def enables(path):
+    """The read and flip columns, where the file holds every one of them."""
+    wanted = [f"{name}{slot}" for name in ("read", "flip") for slot in range(slots.SLOTS)]
+    try:
+        with open(path) as stream:
+            names = stream.readline().lower().split()
+    except OSError:
+        return []
+    return wanted if all(name in names for name in wanted) else []
 
 
 def history(found, window=0.01):
@@ -42,7 +71,8 @@ def history(found, window=0.01):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file with time, out, clk, first, sample and src0 to src7")
+    parser.add_argument("data", nargs="?", help="wrdata file with time, out, clk, first, sample and src0 to src7, "
+                        "and read0 to read7 with flip0 to flip7 for the preset")
     parser.add_argument("--vdd", help="supply in volts (default: SIGNOFF_VDD)")
     parser.add_argument("--settle-fraction", type=float, default=0.75,
                         help="point of the slot where settling is judged (150 ns of a 200 ns slot)")
@@ -52,7 +82,8 @@ def main():
         vdd = slots.setting(arguments.vdd, "SIGNOFF_VDD", "supply")
         if not 0 < arguments.settle_fraction < 1:
             raise slots.MeasureError("the settling point must lie inside the slot")
-        table = slots.read_table(data, ["out", "clk", "first", "sample", *(f"src{slot}" for slot in range(slots.SLOTS))])
+        columns = ["out", "clk", "first", "sample", *(f"src{slot}" for slot in range(slots.SLOTS))]
+        table = slots.read_table(data, columns + enables(data))
         print(f"settling: {len(table['time'])} points from {data}")
         result = measure(table, vdd, arguments.settle_fraction)
     except slots.MeasureError as error:
@@ -69,6 +100,13 @@ def main():
     print(f"worst_settle_slot = {settles.index(max(settles))}")
     print(f"max_error_mv = {max(errors):.4f}")
     print(f"settle_error_mv = {max(settles):.4f}")
+    if result["presets"] is None:
+        print("settling: no read and flip enables in the file, so preset_ns is not measured")
+    else:
+        for slot, preset in enumerate(result["presets"]):
+            print(f"slot{slot}_preset_ns = {preset * 1e9:.3f}")
+        print(f"preset_ns = {max(result['presets']) * 1e9:.3f}")
+        print(f"preset_min_ns = {min(result['presets']) * 1e9:.3f}")
     if result["history_mv"] is None:
         print("settling: no two slots share an input level, so history_mv is not measured")
     else:

@@ -1,7 +1,8 @@
+import numpy as np
 import pytest
 
 import frames
-from frames import CASES
+from frames import CASES, EDGE
 
 KNOWN = ["frame_nominal.json", "frame_worst_first.json", "frame_worst_last.json", "frame_10msps.json",
          "frame_history.json", "frame_history_late.json"]
@@ -15,6 +16,49 @@ def test_known_answers(tmp_path, script, name):
     assert code == 0, errors
     for figure, value in spec["expect"].items():
         assert found[figure] == pytest.approx(value, abs=0.02), figure
+
+
+def with_enables(spec, table):
+    """Add read and flip enables: read rises after each slot's edge and flip follows it by that slot's preset."""
+    time, vdd = table["time"], spec["vdd"]
+    slot = 0.5e-6 / spec["clk_mhz"]
+    start = (spec["sample_at_ns"] + spec["periods_to_slot0"] * 1e3 / spec["clk_mhz"]) * 1e-9
+    lag = spec["read_delay_ns"] * 1e-9
+    for index, preset in enumerate(spec["presets_ns"]):
+        rise, fall = start + index * slot + lag, start + (index + 1) * slot + lag
+        for name, begin in (("read", rise), ("flip", rise + preset * 1e-9)):
+            table[f"{name}{index}"] = np.interp(time, [0, begin, begin + EDGE, fall, fall + EDGE, time[-1] + 1],
+                                                [0, 0, vdd, vdd, 0, 0])
+    return table
+
+
+def test_preset_known_answer(tmp_path, script):
+    spec = frames.case("frame_preset.json")
+    data = frames.write(tmp_path / "frame.dat", with_enables(spec, frames.frame(spec)))
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"])
+    assert code == 0, errors
+    for figure, value in spec["expect"].items():
+        assert found[figure] == pytest.approx(value, abs=0.02), figure
+    for slot, preset in enumerate(spec["presets_ns"]):
+        assert found[f"slot{slot}_preset_ns"] == pytest.approx(preset, abs=0.02)
+
+
+def test_preset_needs_enables(tmp_path, script):
+    spec = frames.case("frame_nominal.json")
+    data = frames.write(tmp_path / "frame.dat", frames.frame(spec))
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"])
+    assert code == 0, errors
+    assert "preset_ns" not in found and "max_error_mv" in found
+
+
+def test_flip_that_never_rises_fails(tmp_path, script):
+    spec = frames.case("frame_preset.json")
+    table = with_enables(spec, frames.frame(spec))
+    table["flip4"] = np.zeros_like(table["time"])
+    data = frames.write(tmp_path / "frame.dat", table)
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"])
+    assert code != 0 and "flip4 does not rise in slot 4" in errors
+    assert not found
 
 
 def test_every_slot_printed(tmp_path, script):

@@ -1,0 +1,398 @@
+Crossings
+=========
+
+The three sign-off corners join each process extreme to its own extremes of temperature, supply and passives: slow process with -20 C, 1.08 V and wcs passives, fast process with 85 C, 1.32 V and bcs passives. The specification allows any combination within its ranges, so the crossings run also pairs them the other way. bench/crossings.toml includes signoff/spemux.toml and adds the corners below. CI never runs it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - temperature
+     - supply
+     - passives
+   * - slow_hot
+     - ss
+     - 85 C
+     - 1.08 V
+     - wcs
+   * - slow_hot_bcs
+     - ss
+     - 85 C
+     - 1.08 V
+     - bcs
+   * - fast_low
+     - ff
+     - 85 C
+     - 1.08 V
+     - bcs
+   * - fast_low_wcs
+     - ff
+     - 85 C
+     - 1.08 V
+     - wcs
+   * - fast_cold
+     - ff
+     - -20 C
+     - 1.32 V
+     - bcs
+   * - slow_bcs
+     - ss
+     - -20 C
+     - 1.08 V
+     - bcs
+   * - fast_wcs
+     - ff
+     - 85 C
+     - 1.32 V
+     - wcs
+
+The crossings were run twice. The first run, in the sections up to the results on the schematic, simulated the schematic pair, which carries no cell wiring since R19 moved the estimated loads into bench/spemux_wires.inc. The second run, in the section on the extracted pair, simulated the drawn pair as signoff/spemux.toml names it, in the frame and droop benches. The loop, transfer and offset benches hold one schematic cell in both runs.
+
+Running the crossings
+---------------------
+
+You run the whole set with::
+
+   make crossings JOBS=3 SIM_FLAGS=--schematic
+
+It runs the shortest bench of each block once at every crossing. The loop, transfer, droop and offset benches write to build/crossings/cells, and the frame to build/crossings/frame_low (the five corners at 1.08 V) and build/crossings/frame_high (the two at 1.32 V). Without SIM_FLAGS, the frame and droop benches simulate the drawn pair wherever signoff/spemux.toml names its layout. The target fails if any row is missed, after every command has run.
+
+Two things differ from a sign-off run:
+
+- signoff sim takes no single mismatch sample, so offset runs once with ``--samples 0``. That leaves out the yield row and simulates one cell without mismatch.
+- The rows history_low_supply and settling_10msps move the supply and the clock. The frame commands pin both to the corner's own values (``--at vdd=1.08 --at clk_mhz=2.5`` or ``--at vdd=1.32 --at clk_mhz=2.5``), so each crossing runs one frame and not three.
+
+Line preset
+-----------
+
+Each slot opens with switches C and B of the reading cell closed, so the amplifier as a follower takes the line to VCM before A and D flip the hold capacitor. spemux_flipdelay sets the length of this preset. While read is low a PMOS holds an 86 fF MIM at VDD. When read rises, a 1 uA sink discharges it, and flip rises once the ramp crosses the threshold of the late inverter, near half the supply. The sink is one 2 um by 2 um finger mirrored from the bias net of the cell that the delay flips (biasK in spemux_core), and IBIAS is fixed. The preset then depends mainly on the MIM and the supply. Temperature moves it by less than a tenth, through the inverter threshold (50.6 ns at slow process and -20 C, 46.6 ns at 85 C). The line's load is the ADC's MIM, so the preset follows the wcs and bcs corners as the slewing of the line does.
+
+scripts/settling.py prints the preset of every slot as ``slotK_preset_ns``, from the rise of readK through VDD/2 to the rise of flipK through VDD/2. ``preset_ns`` is the longest of the eight and ``preset_min_ns`` the shortest. The frame bench writes flip0 to flip7 into frame.dat for this.
+
+The former delay discharged a 10 um MIM through a long weak NMOS (0.3 um by 18 um), so its length followed that device's mobility and gate drive. The table compares it with the present delay. The figures before the change were made with the former spemux_flipdelay by ``signoff sim signoff/spemux.toml frame --corner tt --at clk_mhz=2.5 --at vdd=1.2`` and ``signoff sim signoff/spemux.toml frame --corner slow --at temp=85 --at clk_mhz=2.5 --at vdd=1.08``, at a time when no pair layout was configured. The figures after it come from the same commands with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - delay
+     - preset_ns
+     - settle_error_mv
+     - history_mv
+     - max_error_mv
+   * - tt
+     - long NMOS
+     - 42.39
+     - 0.0697
+     - 0.0237
+     - 1.9573
+   * - tt
+     - current sink
+     - 42.67
+     - 0.1016
+     - 0.0212
+     - 1.9677
+   * - slow, 85 C
+     - long NMOS
+     - 72.69
+     - 3.6775
+     - 0.0481
+     - 2.5882
+   * - slow, 85 C
+     - current sink
+     - 46.65
+     - 0.3894
+     - 0.0669
+     - 2.6894
+
+The design review gives 5.68 mV for the former delay at slow process and 85 C. That run still had the cell's estimated wiring on the line.
+
+Sign-off corners
+----------------
+
+The frame bench was run once at each sign-off corner and at the two conditions of the own rows, with the present delay. Each figure is as the bench printed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - command
+     - preset_ns (shortest)
+     - settle_error_mv
+     - history_mv
+     - max_error_mv
+     - power_mw
+   * - tt
+     - ``signoff sim signoff/spemux.toml frame --corner tt --schematic --at clk_mhz=2.5 --at vdd=1.2``
+     - 42.67 (42.64)
+     - 0.1016
+     - 0.0212
+     - 1.9677
+     - 0.9613
+   * - slow
+     - ``signoff sim signoff/spemux.toml frame --corner slow --schematic --at clk_mhz=2.5 --at vdd=1.08``
+     - 50.60 (50.57)
+     - 0.2070
+     - 0.0052
+     - 2.6460
+     - 0.8174
+   * - fast
+     - ``signoff sim signoff/spemux.toml frame --corner fast --schematic --at clk_mhz=2.5 --at vdd=1.32``
+     - 38.23 (38.20)
+     - 0.1161
+     - 0.0776
+     - 2.2933
+     - 1.1110
+   * - slow, 85 C
+     - ``signoff sim signoff/spemux.toml frame --corner slow --schematic --at temp=85 --at vdd=1.08 --at clk_mhz=2.5``
+     - 46.65 (46.59)
+     - 0.3894
+     - 0.0669
+     - 2.6894
+     - 0.8306
+   * - fast, 1.08 V
+     - ``signoff sim signoff/spemux.toml frame --corner fast --schematic --at vdd=1.08 --at clk_mhz=2.5``
+     - 33.96 (33.92)
+     - 0.1014
+     - 0.0301
+     - 2.9522
+     - 0.8868
+
+Power is judged at tt only. Its figures at the other conditions are printed for reference.
+
+Results at the crossings on the schematic
+-----------------------------------------
+
+Every row that the benches carry was met at every crossing, except offset_yield, which ``--samples 0`` leaves out. The frame figures come from ``make crossings JOBS=3 SIM_FLAGS=--schematic``, that is from the two frame commands of the target with ``--schematic``.
+
+.. list-table:: Frame
+   :header-rows: 1
+
+   * - corner
+     - preset_ns (shortest)
+     - settle_error_mv
+     - history_mv
+     - max_error_mv
+     - power_mw
+   * - slow_hot
+     - 46.65 (46.59)
+     - 0.3894
+     - 0.0669
+     - 2.6894
+     - 0.8306
+   * - slow_hot_bcs
+     - 38.79 (38.73)
+     - 0.0948
+     - 0.0368
+     - 2.1979
+     - 0.8303
+   * - fast_low
+     - 33.96 (33.92)
+     - 0.1014
+     - 0.0301
+     - 2.9522
+     - 0.8868
+   * - fast_low_wcs
+     - 40.91 (40.87)
+     - 0.2391
+     - 0.1082
+     - 3.4280
+     - 0.8873
+   * - fast_cold
+     - 38.54 (38.51)
+     - 0.0324
+     - 0.0119
+     - 2.6815
+     - 1.1084
+   * - slow_bcs
+     - 42.20 (42.16)
+     - 0.0327
+     - 0.0180
+     - 2.6394
+     - 0.8171
+   * - fast_wcs
+     - 46.08 (46.04)
+     - 0.2835
+     - 0.0505
+     - 2.0810
+     - 1.1119
+
+The cell benches come from the first command of the target, ``signoff sim bench/crossings.toml loop transfer droop offset --corner slow_hot,slow_hot_bcs,fast_low,fast_low_wcs,slow_bcs,fast_cold,fast_wcs --samples 0 --schematic -j 3 --out build/crossings/cells``. None of them contains the flip delay.
+
+.. list-table:: Cell benches
+   :header-rows: 1
+
+   * - corner
+     - phase_margin_deg
+     - idle_margin_deg
+     - transfer error_mv
+     - droop_mv
+     - offset_mv
+     - in_window
+   * - slow_hot
+     - 70.15
+     - 94.16
+     - 0.1256
+     - 0.2116
+     - 0.5987
+     - 1
+   * - slow_hot_bcs
+     - 63.86
+     - 85.85
+     - 0.0816
+     - 0.0566
+     - 0.4027
+     - 1
+   * - fast_low
+     - 68.00
+     - 88.88
+     - 0.1350
+     - 0.0660
+     - 0.6445
+     - 1
+   * - fast_low_wcs
+     - 74.02
+     - 97.47
+     - 0.1629
+     - 0.1550
+     - 0.8509
+     - 1
+   * - fast_cold
+     - 67.27
+     - 95.49
+     - 0.1246
+     - 0.0260
+     - -1.8358
+     - 1
+   * - slow_bcs
+     - 60.45
+     - 87.26
+     - 0.0469
+     - 0.0362
+     - -0.6408
+     - 1
+   * - fast_wcs
+     - 74.54
+     - 99.72
+     - 0.1045
+     - 0.1436
+     - -0.7449
+     - 1
+
+The least phase margin is 60.45 degrees, at slow_bcs, against the 55 degrees of the row. The droop row is judged at fast only. Droop at slow_hot (0.21 mV) is the largest of the crossings and still under its 0.5 mV limit.
+
+Results at the crossings on the extracted pair
+----------------------------------------------
+
+Once the pair was drawn, the frame figures were made again with ``make crossings JOBS=7``, which simulates the extracted pair, and the droop figures with ``signoff sim bench/crossings.toml droop --corner slow_hot,slow_hot_bcs,fast_low,fast_low_wcs,fast_cold,slow_bcs,fast_wcs -j 4 --out build/crossings/droop`` after the droop bench was changed to compare cell 0 of two identical pairs (see the design notes). Every row was met at every crossing. The least margin is the settle error at slow_hot, 0.67 mV against 1 mV, and the droop at fast_low and fast_wcs, 0.41 mV against 0.5 mV.
+
+.. list-table:: Frame and droop on the extracted pair
+   :header-rows: 1
+
+   * - corner
+     - preset_ns (shortest)
+     - settle_error_mv
+     - history_mv
+     - max_error_mv
+     - power_mw
+     - droop_mv
+   * - slow_hot
+     - 46.73 (46.65)
+     - 0.6725
+     - 0.0869
+     - 4.0309
+     - 0.8308
+     - 0.2205
+
+   * - slow_hot_bcs
+     - 38.87 (38.78)
+     - 0.1543
+     - 0.0383
+     - 3.8299
+     - 0.8304
+     - 0.2644
+
+   * - fast_low
+     - 34.01 (33.95)
+     - 0.1623
+     - 0.1242
+     - 4.6916
+     - 0.8870
+     - 0.4129
+
+   * - fast_low_wcs
+     - 40.97 (40.90)
+     - 0.3734
+     - 0.2016
+     - 4.8430
+     - 0.8875
+     - 0.3451
+
+   * - fast_cold
+     - 38.56 (38.51)
+     - 0.0506
+     - 0.0121
+     - 2.5639
+     - 1.1087
+     - 0.2630
+
+   * - slow_bcs
+     - 42.27 (42.21)
+     - 0.0477
+     - 0.0264
+     - 2.7344
+     - 0.8173
+     - 0.0014
+
+   * - fast_wcs
+     - 46.11 (46.06)
+     - 0.4303
+     - 0.0780
+     - 3.6538
+     - 1.1122
+     - 0.4129
+
+
+Design notes
+------------
+
+Preset stretched at slow process when hot
+   At slow process, 85 C and 1.08 V the former delay held flip back for 72.7 ns, so the falling line was within 1 mV of its value only 163 ns into the slot and the frame read 3.68 mV at 150 ns. The length followed the mobility and gate drive of the long NMOS that discharged the ramp. The ramp is now discharged by 1 uA mirrored from the cell's bias, which IBIAS fixes, and the same run gives a 46.7 ns preset and 0.39 mV.
+
+Choice of the ramp capacitor
+   A shorter preset helps settling at slow process and 85 C, and a longer one keeps the follower out of slewing at fast process and 1.08 V, where the preset is shortest. Three sizes were tried with the frame bench at those two conditions on the schematic (slow with ``--at temp=85`` or the corner slow_hot, and fast with ``--at vdd=1.08``). With a 7 um MIM the fast preset fell to 29.9 ns and history rose from 0.030 to 0.166 mV, because the follower had barely left slewing when B opened. With an 8 um MIM the slow preset grew to 52.6 ns and settling to 0.60 mV. The 7.5 um MIM holds settling to 0.39 mV and history to 0.07 mV or less at both conditions, and it keeps the typical preset at the 42 ns of the former delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp MIM
+     - slow, 85 C: preset_ns
+     - settle_error_mv
+     - history_mv
+     - fast, 1.08 V: preset_ns
+     - history_mv
+   * - 7 um
+     - 41.05
+     - 0.2598
+     - 0.1769
+     - 29.90
+     - 0.1660
+   * - 7.5 um
+     - 46.65
+     - 0.3894
+     - 0.0669
+     - 33.96
+     - 0.0301
+   * - 8 um
+     - 52.63
+     - 0.5966
+     - 0.0288
+     - not run
+     - not run
+
+Rows that move a condition
+   A plain ``signoff sim ... frame --corner slow --at temp=85`` runs three frames, because history_low_supply adds one at 1.08 V and settling_10msps one at 5 MHz. Pinning ``vdd`` and ``clk_mhz`` to the corner's own values with further ``--at`` options leaves one frame, since an ``--at`` option overrides the row's own value.
+
+Droop bench read the pair's two cells as one
+   On the extracted pair the droop bench first read 1.1 to 2.4 mV at the crossings and 1.36 mV at the fast corner, because it compared cell 0, read first, with cell 1, read 1.6 us later. The two cells of the drawn pair differ in their wiring (the summing net sees 0.77 fF of sample and 0.52 fF of track in cell 0, and 0.57 and 0.18 fF in cell 1), so their pedestals differ by about 1 mV at fast. The bench now holds four identical pairs and compares cell 0 of one pair read first with cell 0 of another read last, so the two reads differ by hold time alone. It gives 0.49 mV at the fast corner on the extracted pair against 0.13 mV on the schematic.

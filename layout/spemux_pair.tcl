@@ -1,0 +1,177 @@
+# Spemux cell pair layout
+
+set layout_dir [file dirname [file normalize [info script]]]
+source [file join $layout_dir spemux_ota.tcl]
+source [file join $layout_dir spemux_switches.tcl]
+
+# Paint a rectangle, corners in microns
+proc pair_rect {layer x1 y1 x2 y2} {
+    box values [ota_um $x1]um [ota_um $y1]um [ota_um $x2]um [ota_um $y2]um
+    paint $layer
+}
+
+# Place a block with its origin at x y, mirrored left to right if asked
+proc pair_place {cell name x y mirrored} {
+    box values 0 0 0 0
+    if {$mirrored} {
+        getcell $cell h child 0 0 parent [ota_um $x]um [ota_um $y]um
+    } else {
+        getcell $cell child 0 0 parent [ota_um $x]um [ota_um $y]um
+    }
+    identify $name
+    select clear
+}
+
+# Mirror an x coordinate of cell 0 into cell 1
+proc pair_x {cell x} {
+    if {$cell == 0} {
+        return $x
+    }
+    return [expr {120.0 - $x}]
+}
+
+# Vertical Metal2 wire, 0.3 um wide
+proc pair_riser {x y1 y2} {
+    pair_rect m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+proc spemux_pair_draw {} {
+    spemux_ota_draw
+    spemux_cell_switches_draw
+    spemux_pair_caps_draw
+
+    load spemux_pair -silent
+    units microns
+    set width 120.0
+    set ota_height 27.7
+    set joint 4.0
+    set switch_y [expr {$ota_height + $joint}]
+    set channel [expr {$switch_y + 28.9}]
+    set caps_x 1.36
+    set caps_y [expr {$channel + 15.4}]
+
+    # Place the amplifiers, switch blocks and capacitor row
+    # Cell 1 is the mirror image of cell 0 about the middle of the pair.
+    pair_place spemux_ota xota0 0 0 0
+    pair_place spemux_ota xota1 $width 0 1
+    pair_place spemux_cell_switches xswitches0 0 $switch_y 0
+    pair_place spemux_cell_switches xswitches1 $width $switch_y 1
+    pair_place spemux_pair_caps xcaps $caps_x $caps_y 0
+
+    # Join the vdd rails of amplifiers and switch blocks across the joint
+    pair_rect m1 0 [expr {$ota_height - 0.5}] $width [expr {$switch_y + 0.5}]
+
+    # Join the vss rails of the switch blocks, and drop vss to the amplifiers
+    set vss_y [expr {$channel - 1.0}]
+    pair_rect m1 38.0 [expr {$channel - 2.0}] 82.0 $channel
+    pair_rect m4 59.7 0.5 60.3 [expr {$vss_y + 0.3}]
+    ota_stack 60.0 1.0 1 4
+    ota_stack 60.0 $vss_y 1 4
+
+    foreach cell {0 1} {
+
+        # Join vcm, inn and aout from the switch block down to the amplifier
+        # Each joint wire runs on Metal3 at its own height, so none crosses another.
+        foreach {switch_x ota_x y} {1.71 15.3 28.7 3.59 16.1 29.9 9.41 31.81 31.1} {
+            set from [pair_x $cell $switch_x]
+            set to [pair_x $cell $ota_x]
+            pair_riser $from [expr {$y - 0.2}] [expr {$switch_y + 0.4}]
+            pair_riser $to [expr {$ota_height - 0.3}] [expr {$y + 0.2}]
+            ota_stack $from $y 2 3
+            ota_stack $to $y 2 3
+            pair_rect m3 [expr {min($from, $to)}] [expr {$y - 0.25}] \
+                [expr {max($from, $to)}] [expr {$y + 0.25}]
+        }
+
+        # Carry in, read and flip from the bottom edge up the middle on Metal4
+        # The wire that turns furthest left turns highest, so no turn crosses
+        # a rising wire. IN stays at the far side of the block from the
+        # summing stub.
+        foreach {name stub_x rise_x turn} {in 37.8 39.5 0.8 read 29.6 41.5 2.4 flip 12.3 43.5 4.0} {
+            set stub [pair_x $cell $stub_x]
+            set rise [pair_x $cell $rise_x]
+            set y [expr {$channel + $turn}]
+            pair_riser $stub [expr {$channel - 0.3}] [expr {$y + 0.2}]
+            ota_stack $stub $y 2 4
+            pair_rect m4 [expr {min($stub, $rise) - 0.3}] [expr {$y - 0.3}] \
+                [expr {max($stub, $rise) + 0.3}] [expr {$y + 0.3}]
+            pair_rect m4 [expr {$rise - 0.3}] 0 [expr {$rise + 0.3}] [expr {$y + 0.3}]
+        }
+
+        # Lift vcm, out, sample and track to their buses
+        foreach {stub_x y} {6.2 66.5 10.09 68.5 5.6 70.5 32.5 72.5} {
+            set stub [pair_x $cell $stub_x]
+            pair_riser $stub [expr {$channel - 0.3}] [expr {$y + 0.2}]
+            ota_stack $stub $y 2 3
+        }
+
+        # Bring the signal plate across to its pad
+        set stub [pair_x $cell 35.45]
+        set pad [pair_x $cell [expr {$caps_x + 4.0}]]
+        pair_riser $stub [expr {$channel - 0.3}] 74.7
+        pair_rect m2 [expr {min($stub, $pad) - 0.2}] 74.3 [expr {max($stub, $pad) + 0.2}] 74.7
+        pair_riser $pad 74.3 [expr {$caps_y + 0.8}]
+        ota_stack $pad [expr {$caps_y + 0.6}] 2 3
+
+        # Bring the summing stub straight up to its pad
+        set stub [pair_x $cell 1.0]
+        set pad [pair_x $cell [expr {$caps_x + 1.0}]]
+        pair_riser $stub [expr {$channel - 0.3}] [expr {$caps_y + 0.8}]
+        pair_rect m2 [expr {min($stub, $pad) - 0.2}] [expr {$caps_y + 0.4}] \
+            [expr {max($stub, $pad) + 0.2}] [expr {$caps_y + 0.8}]
+        ota_stack $pad [expr {$caps_y + 0.6}] 2 3
+    }
+
+    # Draw the buses across the whole pair, so four pairs tile along the line
+    foreach {name y} {vcm 66.5 out 68.5 sample 70.5 track 72.5} {
+        pair_rect m3 0 [expr {$y - 0.5}] $width [expr {$y + 0.5}]
+    }
+
+    # Label the ports in the schematic's order
+    set ports [list \
+        in0 m4 39.2 0 39.8 1.0 \
+        in1 m4 80.2 0 80.8 1.0 \
+        vcm m3 0 66.0 2.0 67.0 \
+        out m3 0 68.0 2.0 69.0 \
+        sample m3 0 70.0 2.0 71.0 \
+        track m3 0 72.0 2.0 73.0 \
+        read0 m4 41.2 0 41.8 1.0 \
+        flip0 m4 43.2 0 43.8 1.0 \
+        read1 m4 78.2 0 78.8 1.0 \
+        flip1 m4 76.2 0 76.8 1.0 \
+        ibias0 m2 1.3 0 1.7 2.0 \
+        ibias1 m2 118.3 0 118.7 2.0 \
+        vdd m1 0 [expr {$ota_height - 0.5}] 2.0 [expr {$switch_y + 0.5}] \
+        vss m1 38.0 [expr {$channel - 2.0}] 40.0 $channel]
+    set index 1
+    foreach {name layer x1 y1 x2 y2} $ports {
+        ota_pin $name $index $layer $x1 $y1 $x2 $y2
+        incr index
+    }
+
+    # Set the outline, which Magic reads in internal units of 5 nm
+    set height [expr {$caps_y + 23.26}]
+    units internal
+    property FIXED_BBOX [list 0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]]
+    units microns
+    select clear
+}
+
+# Draw the pair and write its GDS into the working folder
+# Magic's own rule check is printed for the designer. The kit's KLayout deck
+# judges the GDS.
+spemux_pair_draw
+load spemux_pair
+select top cell
+drc check
+drc catchup
+set errors [drc listall why]
+puts "spemux_pair: [expr {[llength $errors] / 2}] of Magic's own rules reported"
+foreach {why boxes} $errors {
+    foreach area $boxes {
+        puts "  $why at $area um"
+    }
+}
+gds write spemux_pair.gds
+puts "spemux_pair: wrote spemux_pair.gds"
+quit -noprompt
