@@ -30,12 +30,15 @@ foreach label 015 055 095 preset idle
 
   * set the switches and the held level
   * Read closes A, C and D. The preset closes B and C, so the follower
-  * drives the line. Idle closes B alone.
+  * drives the line. Idle closes B alone. Both followers also close S1 and
+  * S2, as in track, because with A and D open the plates would float.
   set kind = read
   let level = 0.7
   strcmp same "$label" "preset"
   if $same = 0
     set kind = preset
+    alter vgate_s1 dc = $&vsupply
+    alter vgate_s2 dc = $&vsupply
     alter vgate_ad dc = 0
     alter vgate_c dc = $&vsupply
     alter vgate_b dc = $&vsupply
@@ -43,9 +46,8 @@ foreach label 015 055 095 preset idle
   strcmp same "$label" "idle"
   if $same = 0
     set kind = idle
-    alter vgate_ad dc = 0
     alter vgate_c dc = 0
-    alter vgate_b dc = $&vsupply
+    alter rline = 10k
   end
   strcmp same "$kind" "read"
   if $same = 0

@@ -54,4 +54,7 @@ rheld sum held 10meg noisy=0
 vheld sig held dc -0.15
 
 * idle cells, line wiring and the ADC
+* The idle follower drives no line, so rline stands in for the cell that
+* would. It is left open in the other configurations.
 xline line vcm vdd vss spemux_line_of_cell
+rline line vcm 1t noisy=0

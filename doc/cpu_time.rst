@@ -22,8 +22,8 @@ Each bench was run with `signoff sim CONFIG BENCH --corner CORNER`, one ngspice 
      - one cell on the loaded line at nine levels, 7.2 us, and three AC runs
      - 40 s at tt
    * - droop
-     - two pairs on their lines, 2.4 us
-     - 20 s at tt on the schematic
+     - four pairs on their lines, 2.4 us
+     - 140 s at fast in CI
    * - offset
      - one cell, one mismatch sample, 0.8 us
      - 4 s a sample, 40 samples at the slow corner
@@ -36,5 +36,7 @@ Each bench was run with `signoff sim CONFIG BENCH --corner CORNER`, one ngspice 
    * - logic
      - the Icarus sequencer test, 68 us of simulated time
      - under 1 s
+
+In the clean-clone run of `.ci/run` on 8 cores, with eight simulations at a time, the feedthrough runs took 20.3 to 20.5 minutes, the frame runs 7.5 to 8.7 minutes, the droop run 140 s and the transfer runs 38 to 59 s. The whole of `.ci/run` took 22.6 minutes.
 
 The extracted pair holds about 560 wiring capacitors, and the frame and feedthrough benches need about 2.5 times the CPU time per time point that the schematic did, with the same number of points. The feedthrough bench is the longest run of CI, so its first HOLD comes at 613 ns and the frames are 3.2 us apart, the shortest spacing the pins allow. Both step directions and every corner are kept.

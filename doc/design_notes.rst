@@ -83,3 +83,6 @@ Stale blocks read back by Magic
 
 Metal2 risers too close
    The first assembly ran 0.4 um risers from the switch block's vcm and sample stubs, which stand 0.6 um apart, and Magic reported M2.b. The risers of the pair are 0.3 um wide.
+
+Droop through the neighbour's summing net
+   On the extracted pair the droop bench reads 0.49 mV at the fast corner against 0.13 mV on the schematic. When S1 and S2 open, their charge drops both plates of a cell holding 0.15 V by about 170 mV, so the signal plate falls to about -0.02 V. S1's NMOS then conducts below threshold and the pair of plates drifts back up by about 160 mV over the next 1.7 us, while the held difference barely moves. Each summing net sees 8.2 fF of the other cell's summing net, so the neighbour's drift moves a cell that is read late by about 0.5 mV against one read early. Spacing the capacitor units 4 um apart instead of 1.8 um cut that coupling only to 6.2 fF in a trial extraction of the row, since most of it comes from the summing buses, and would have widened the tile beyond the amplifiers, so the row was kept. The droop row is still met at every corner and crossing (0.41 mV at the worst crossing).

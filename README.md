@@ -15,28 +15,47 @@ Each channel is a flip-around sample-and-hold cell with its own two-stage Miller
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/spemux.toml BENCH --corner CORNER`, on the schematic with estimated wire loads. Nothing is extracted yet. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+Every figure below comes from one run of `make check` in a clean clone (the whole of `.ci/run`), which left them in build/signoff/spemux/spec/values.csv and build/signoff/spemux_pair/spec/values.csv. The netlist column says what the bench simulated. "Extracted" means the four pairs are the netlist that signoff extracts from the drawn pair, while the bias, buffers and delays stay schematic; the run's cells.spice begins with "spemux_pair, extracted by Magic". "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| function, largest slot error | 10 mV | 2.02 mV | 2.73 mV | 2.26 mV | frame |
-| settling, 150 ns into the slot | 1 mV | 0.056 mV | 0.19 mV | 0.084 mV | frame |
-| power | 1.6 mW | 0.96 mW | | | frame |
-| history, own row | 1 mV | 0.024 mV | 0.007 mV | 0.098 mV | frame |
-| history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.064 mV | frame |
-| transfer, distance from the best-fit line | 1.5 mV | 0.076 mV | 0.061 mV | 0.096 mV | transfer |
-| feedthrough, largest move of a read output | 1 mV | 0.40 mV | 0.37 mV | 0.46 mV | feedthrough |
-| offset yield, 40 mismatch samples within 10 mV | 38 of 40 | | 40 of 40 (sigma 1.9 mV) | | offset |
-| hold droop over 1.6 us | 0.5 mV | 0.041 mV | | 0.136 mV | droop |
-| phase margin, worst held level | 55 deg | 68.8 deg | 67.5 deg | 67.9 deg | loop |
-| held noise, estimate (stretch) | 150 uV | 216 uV | 198 uV | 249 uV | noise |
-| settling at 10 MS/s, 75 ns into the slot (stretch) | 1 mV | 91 mV | | | frame at 5 MHz |
+| row | limit | tt | slow | fast | bench | netlist |
+|---|---|---|---|---|---|---|
+| function, largest slot error | 10 mV | 3.35 mV | 2.91 mV | 3.43 mV | frame | extracted |
+| settling, 150 ns into the slot | 1 mV | 0.155 mV | 0.384 mV | 0.181 mV | frame | extracted |
+| settling at ss, 85 C, 1.08 V, own row | 1 mV | | 0.673 mV | | frame | extracted |
+| power | 1.6 mW | 0.96 mW | | | frame | extracted |
+| history, own row | 1 mV | 0.036 mV | 0.004 mV | 0.093 mV | frame | extracted |
+| history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.124 mV | frame | extracted |
+| feedthrough, largest move of a read output | 1 mV | 0.085 mV | 0.075 mV | 0.345 mV | feedthrough | extracted |
+| hold droop over 1.6 us | 0.5 mV | | | 0.493 mV | droop | extracted |
+| pair settling, the pair alone | 1 mV | 0.154 mV | 0.323 mV | 0.198 mV | pair | extracted |
+| transfer, distance from the best-fit line | 1.5 mV | 0.075 mV | 0.062 mV | 0.096 mV | transfer | schematic |
+| offset yield, 40 mismatch samples within 10 mV | 38 of 40 | | 40 of 40 | | offset | schematic |
+| phase margin, worst of read and preset | 55 deg | 68.8 deg | 67.5 deg | 67.9 deg | loop | schematic |
+| held noise, estimate (stretch) | 150 uV | 216 uV | 198 uV | 249 uV | noise | schematic |
+| settling at 10 MS/s, 75 ns into the slot (stretch) | 1 mV | 111 mV | | | frame at 5 MHz | extracted |
 
-The feedthrough figure is set by the estimated 1 fF between each input wire and its summing plate, which the layout must keep. `make check` makes the whole table again, and its report is build/signoff/spemux/report.json.
+The line preset lasted 42.7 ns at tt, 50.7 ns at slow and 38.3 ns at fast in the same frame runs, and the idle follower's margin was 91 to 97 degrees. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures. The droop row has the least margin. Its bench compares cell 0 of two identical pairs, one read first and one 1.6 us later, and the extracted pair droops about four times as much as the schematic did (0.13 mV).
 
 ![One frame at typical](doc/frame_tt.png)
 
-The picture is written by `make frame-plot` from the frame bench at typical. It shows the line, the eight slot enables and the pins, with a dotted line at each slot boundary.
+The picture is written by `make frame-plot`, which runs the frame bench at typical and plots its frame.dat with scripts/plot_frame.py. The one here was plotted from the frame.dat of the same clean-clone run as the table. It shows the line, the eight slot enables and the pins, with a dotted line at each slot boundary.
+
+## Layout
+
+The drawn core is spemux_pair, two adjacent cells in a tile of 120 um by 99.3 um that repeats four times along the line. `make layout` draws it with layout/spemux_pair.tcl in batch Magic from the kit's device generators and adds the EXTBlock that Magic leaves out over the nulling resistors. The GDS is built in build/layout and never committed.
+
+![The drawn pair](doc/spemux_pair.png)
+
+From the bottom, the tile holds the two amplifiers as mirror images, the two switch blocks, a routing channel and the row of hold capacitors. Each hold capacitor is four unit MIMs of 12.86 um, and the eight units of the pair stand in one common-centroid row in the order A B B A B A A B. The summing node is the top plate of each unit, so the signal plate shields it from the substrate. Each amplifier's input pair is placed dummy, inn, inp, inp, inn, dummy. Every switch is one finger. The vcm, out, sample and track buses cross the whole tile on Metal3, and IN, read and flip of each cell rise from the bottom edge on Metal4 at the far side of the switch block from the summing stub.
+
+| port | layer | edge |
+|---|---|---|
+| in0, in1, read0, flip0, read1, flip1 | Metal4 | bottom |
+| ibias0, ibias1 | Metal2 | bottom |
+| vcm, out, sample, track | Metal3 | left and right, full width |
+| vdd, vss | Metal1 | left and right, full width |
+
+signoff/spemux_pair.toml checks the drawn pair alone: DRC in the kit's KLayout deck, LVS against ip/spemux_pair.sp (132 devices and 14 ports), extraction of its wiring capacitance, and the pair bench, which reads the two cells holding levels 0.8 V apart on a loaded line. Two copies placed side by side at a 120 um pitch passed the kit's DRC in a trial run outside CI. The extraction finds no capacitance between either input and its summing net, against the 1 fF that the schematic estimate assumed, and 8.2 fF between the two summing nets.
 
 ## Pins
 
@@ -57,16 +76,21 @@ Slot k reads INk. Slot 0 starts on a rising CLK edge two or three periods after 
 
 Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz. A HOLD edge in the half period after BUSY falls is not seen, because the end-of-frame clear is still asserted then.
 
-Each slot opens with the cell's amplifier as a follower driving the line to VCM for about 40 ns before its capacitor is flipped. Without this preset, a cell that holds 0.15 V and is flipped onto a line left at 0.95 V lifts its summing plate above VDD at low supply and loses charge.
+Each slot opens with the cell's amplifier as a follower driving the line to VCM before its capacitor is flipped. The preset lasts 34 to 51 ns over the corners and crossings, timed by a 1 uA copy of the cell's bias current that discharges a small MIM. Without it, a cell that holds 0.15 V and is flipped onto a line left at 0.95 V lifts its summing plate above VDD at low supply and loses charge.
+
+OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM, and an ADC that samples outside BUSY reads an undefined level.
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and that is the verdict `make check` gives now, with 12 of the 17 items of its spec check met and the five rows that have no bench yet pending.
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. That is the verdict `make check` gives now for signoff/spemux.toml, where the five rows that have no bench yet are pending. signoff/spemux_pair.toml, the drawn pair, passes.
 
 Two commands do everything:
 
 ```
+make layout       # draw the pair in batch Magic, build/layout/spemux_pair.gds
+make layout-plot  # doc/spemux_pair.png from that GDS
 make frame-plot   # one frame at typical, and doc/frame_tt.png
+make crossings    # the shortest benches at the crossings of the ranges, outside CI
 make check        # signoff run on every configuration in signoff/, then the script tests
 ```
 
@@ -77,20 +101,19 @@ make check        # signoff run on every configuration in signoff/, then the scr
 | folder | contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, from spemux_core down |
+| layout/ | the Magic script that draws spemux_pair, and its two block files |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | bench/ | ngspice decks, one a bench, and their shared fixtures |
-| scripts/ | the measurement scripts that the frame and feedthrough benches run |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | tests of the scripts and the sequencer, with their cases |
-| doc/ | design review, design notes and CPU times |
+| scripts/ | the measurement scripts that the frame and feedthrough benches run, and the GDS post-processing and picture scripts |
+| signoff/ | the locked limits, the configurations of the core and of the drawn pair, and the pending list |
+| tests/ | tests of the scripts and the sequencer, with their cases, and the planted faults |
+| doc/ | design review, design notes, crossings, CPU times and pictures |
 
 ## Not done yet
 
 These parts are not built, and each stands in signoff/pending with its reason:
 
-- the drawn pair (layout/spemux_pair.tcl), its configuration of kind analog, and the extracted pair in the frame and feedthrough benches
-- the run at the crossings that the specification's ranges allow
 - the real-number model, its model bench and the sequencer bench around it
 - the sequencer through the OpenROAD flow
 - the datasheet
-- the four planted faults
+- the planted faults that need the model and the logic
