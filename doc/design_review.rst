@@ -124,7 +124,7 @@ Review of the first cut
    * - R17
      - The preset came from a long-channel RC that lengthens at slow process. At slow process, 85 C and 1.08 V the preset lasted about 80 ns and the frame missed settling (5.68 mV at 150 ns), while loop margin and transfer held.
      - high
-     - spemux_flipdelay discharges its ramp with a 1 uA copy of the cell's bias current instead of a long NMOS, so the preset follows the MIM and the supply. At that crossing it lasts 46.7 ns, and the frame on the extracted pair reads 0.67 mV. The frame script prints the preset length (preset_ns) beside the settle error.
+     - spemux_flipdelay discharges its ramp with a 1 uA copy of the cell's bias current instead of a long NMOS, so the preset follows the MIM and the supply. At that crossing it lasts 46.7 ns, and the frame on the extracted pair reads 0.67 mV in the clean-clone CI run. The frame script prints the preset length (preset_ns) beside the settle error.
      - own row settling_hot_low_supply (slow, 85 C), the crossings run, and the frame bench on the extracted pair at every corner.
    * - R18
      - This table gave 100 MOhm for the DC path of the loop and noise benches and 73 uS for the input pair, where 10 MOhm and 120 uS were built.

@@ -15,7 +15,7 @@ Each channel is a flip-around sample-and-hold cell with its own two-stage Miller
 
 ## Results
 
-Every figure below comes from one run of `make check` in a clean clone (the whole of `.ci/run`), which left them in build/signoff/spemux/spec/values.csv and build/signoff/spemux_pair/spec/values.csv. The netlist column says what the bench simulated. "Extracted" means the four pairs are the netlist that signoff extracts from the drawn pair, while the bias, buffers and delays stay schematic; the run's cells.spice begins with "spemux_pair, extracted by Magic". "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+Every figure below comes from a run of `make check` in a clean clone (the whole of `.ci/run`), which left them in build/signoff/spemux/spec/values.csv and build/signoff/spemux_pair/spec/values.csv. A second clean-clone run of the present tree gave the same figures. The netlist column says what the bench simulated. "Extracted" means the four pairs are the netlist that signoff extracts from the drawn pair, while the bias, buffers and delays stay schematic; the run's cells.spice begins with "spemux_pair, extracted by Magic". "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | bench | netlist |
 |---|---|---|---|---|---|---|
