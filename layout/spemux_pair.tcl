@@ -4,12 +4,6 @@ set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir spemux_ota.tcl]
 source [file join $layout_dir spemux_switches.tcl]
 
-# Paint a rectangle, corners in microns
-proc pair_rect {layer x1 y1 x2 y2} {
-    box values [ota_um $x1]um [ota_um $y1]um [ota_um $x2]um [ota_um $y2]um
-    paint $layer
-}
-
 # Place a block with its origin at x y, mirrored left to right if asked
 proc pair_place {cell name x y mirrored} {
     box values 0 0 0 0
@@ -22,17 +16,22 @@ proc pair_place {cell name x y mirrored} {
     select clear
 }
 
+# Width of the tile, which four pairs repeat along the line
+proc pair_width {} {
+    return 120.0
+}
+
 # Mirror an x coordinate of cell 0 into cell 1
 proc pair_x {cell x} {
     if {$cell == 0} {
         return $x
     }
-    return [expr {120.0 - $x}]
+    return [expr {[pair_width] - $x}]
 }
 
 # Vertical Metal2 wire, 0.3 um wide
 proc pair_riser {x y1 y2} {
-    pair_rect m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    ota_rect m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
 proc spemux_pair_draw {} {
@@ -42,12 +41,14 @@ proc spemux_pair_draw {} {
 
     load spemux_pair -silent
     units microns
-    set width 120.0
+    set width [pair_width]
     set ota_height 27.7
     set joint 4.0
     set switch_y [expr {$ota_height + $joint}]
     set channel [expr {$switch_y + 28.9}]
     set caps_x 1.36
+    set buses [list vcm [expr {$channel + 5.9}] out [expr {$channel + 7.9}] \
+        sample [expr {$channel + 9.9}] track [expr {$channel + 11.9}]]
     set caps_y [expr {$channel + 15.4}]
 
     # Place the amplifiers, switch blocks and capacitor row
@@ -59,12 +60,12 @@ proc spemux_pair_draw {} {
     pair_place spemux_pair_caps xcaps $caps_x $caps_y 0
 
     # Join the vdd rails of amplifiers and switch blocks across the joint
-    pair_rect m1 0 [expr {$ota_height - 0.5}] $width [expr {$switch_y + 0.5}]
+    ota_rect m1 0 [expr {$ota_height - 0.5}] $width [expr {$switch_y + 0.5}]
 
     # Join the vss rails of the switch blocks, and drop vss to the amplifiers
     set vss_y [expr {$channel - 1.0}]
-    pair_rect m1 38.0 [expr {$channel - 2.0}] 82.0 $channel
-    pair_rect m4 59.7 0.5 60.3 [expr {$vss_y + 0.3}]
+    ota_rect m1 38.0 [expr {$channel - 2.0}] 82.0 $channel
+    ota_rect m4 59.7 0.5 60.3 [expr {$vss_y + 0.3}]
     ota_stack 60.0 1.0 1 4
     ota_stack 60.0 $vss_y 1 4
 
@@ -79,7 +80,7 @@ proc spemux_pair_draw {} {
             pair_riser $to [expr {$ota_height - 0.3}] [expr {$y + 0.2}]
             ota_stack $from $y 2 3
             ota_stack $to $y 2 3
-            pair_rect m3 [expr {min($from, $to)}] [expr {$y - 0.25}] \
+            ota_rect m3 [expr {min($from, $to)}] [expr {$y - 0.25}] \
                 [expr {max($from, $to)}] [expr {$y + 0.25}]
         }
 
@@ -93,14 +94,15 @@ proc spemux_pair_draw {} {
             set y [expr {$channel + $turn}]
             pair_riser $stub [expr {$channel - 0.3}] [expr {$y + 0.2}]
             ota_stack $stub $y 2 4
-            pair_rect m4 [expr {min($stub, $rise) - 0.3}] [expr {$y - 0.3}] \
+            ota_rect m4 [expr {min($stub, $rise) - 0.3}] [expr {$y - 0.3}] \
                 [expr {max($stub, $rise) + 0.3}] [expr {$y + 0.3}]
-            pair_rect m4 [expr {$rise - 0.3}] 0 [expr {$rise + 0.3}] [expr {$y + 0.3}]
+            ota_rect m4 [expr {$rise - 0.3}] 0 [expr {$rise + 0.3}] [expr {$y + 0.3}]
         }
 
         # Lift vcm, out, sample and track to their buses
-        foreach {stub_x y} {6.2 66.5 10.09 68.5 5.6 70.5 32.5 72.5} {
+        foreach {name stub_x} {vcm 6.2 out 10.09 sample 5.6 track 32.5} {
             set stub [pair_x $cell $stub_x]
+            set y [dict get $buses $name]
             pair_riser $stub [expr {$channel - 0.3}] [expr {$y + 0.2}]
             ota_stack $stub $y 2 3
         }
@@ -108,44 +110,43 @@ proc spemux_pair_draw {} {
         # Bring the signal plate across to its pad
         set stub [pair_x $cell 35.45]
         set pad [pair_x $cell [expr {$caps_x + 4.0}]]
-        pair_riser $stub [expr {$channel - 0.3}] 74.7
-        pair_rect m2 [expr {min($stub, $pad) - 0.2}] 74.3 [expr {max($stub, $pad) + 0.2}] 74.7
-        pair_riser $pad 74.3 [expr {$caps_y + 0.8}]
+        set jog [expr {$channel + 13.9}]
+        pair_riser $stub [expr {$channel - 0.3}] [expr {$jog + 0.2}]
+        ota_rect m2 [expr {min($stub, $pad) - 0.2}] [expr {$jog - 0.2}] \
+            [expr {max($stub, $pad) + 0.2}] [expr {$jog + 0.2}]
+        pair_riser $pad [expr {$jog - 0.2}] [expr {$caps_y + 0.8}]
         ota_stack $pad [expr {$caps_y + 0.6}] 2 3
 
         # Bring the summing stub straight up to its pad
         set stub [pair_x $cell 1.0]
         set pad [pair_x $cell [expr {$caps_x + 1.0}]]
         pair_riser $stub [expr {$channel - 0.3}] [expr {$caps_y + 0.8}]
-        pair_rect m2 [expr {min($stub, $pad) - 0.2}] [expr {$caps_y + 0.4}] \
+        ota_rect m2 [expr {min($stub, $pad) - 0.2}] [expr {$caps_y + 0.4}] \
             [expr {max($stub, $pad) + 0.2}] [expr {$caps_y + 0.8}]
         ota_stack $pad [expr {$caps_y + 0.6}] 2 3
     }
 
     # Draw the buses across the whole pair, so four pairs tile along the line
-    foreach {name y} {vcm 66.5 out 68.5 sample 70.5 track 72.5} {
-        pair_rect m3 0 [expr {$y - 0.5}] $width [expr {$y + 0.5}]
+    foreach {name y} $buses {
+        ota_rect m3 0 [expr {$y - 0.5}] $width [expr {$y + 0.5}]
     }
 
     # Label the ports in the schematic's order
-    set ports [list \
-        in0 m4 39.2 0 39.8 1.0 \
-        in1 m4 80.2 0 80.8 1.0 \
-        vcm m3 0 66.0 2.0 67.0 \
-        out m3 0 68.0 2.0 69.0 \
-        sample m3 0 70.0 2.0 71.0 \
-        track m3 0 72.0 2.0 73.0 \
-        read0 m4 41.2 0 41.8 1.0 \
-        flip0 m4 43.2 0 43.8 1.0 \
-        read1 m4 78.2 0 78.8 1.0 \
-        flip1 m4 76.2 0 76.8 1.0 \
-        ibias0 m2 1.3 0 1.7 2.0 \
-        ibias1 m2 118.3 0 118.7 2.0 \
-        vdd m1 0 [expr {$ota_height - 0.5}] 2.0 [expr {$switch_y + 0.5}] \
-        vss m1 38.0 [expr {$channel - 2.0}] 40.0 $channel]
+    set ports {}
+    foreach {name layer x half y2} {in m4 39.5 0.3 1.0 read m4 41.5 0.3 1.0 flip m4 43.5 0.3 1.0 ibias m2 1.5 0.2 2.0} {
+        foreach cell {0 1} {
+            set centre [pair_x $cell $x]
+            dict set ports $name$cell [list $layer [expr {$centre - $half}] 0 [expr {$centre + $half}] $y2]
+        }
+    }
+    dict for {name y} $buses {
+        dict set ports $name [list m3 0 [expr {$y - 0.5}] 2.0 [expr {$y + 0.5}]]
+    }
+    dict set ports vdd [list m1 0 [expr {$ota_height - 0.5}] 2.0 [expr {$switch_y + 0.5}]]
+    dict set ports vss [list m1 38.0 [expr {$channel - 2.0}] 40.0 $channel]
     set index 1
-    foreach {name layer x1 y1 x2 y2} $ports {
-        ota_pin $name $index $layer $x1 $y1 $x2 $y2
+    foreach name {in0 in1 vcm out sample track read0 flip0 read1 flip1 ibias0 ibias1 vdd vss} {
+        ota_pin $name $index {*}[dict get $ports $name]
         incr index
     }
 
