@@ -33,10 +33,10 @@ rlastflip lastflipsrc lastflipdrv 500
 xbsample sampledrv sample vdd vss spemux_buffer
 xdtrack sample trackdly vdd vss spemux_delay
 xbtrack trackdly track vdd vss spemux_buffer
-xbread0 firstreaddrv read0 vdd vss spemux_buffer
-xbflip0 firstdrv flip0 vdd vss spemux_buffer
-xbread1 lastdrv read1 vdd vss spemux_buffer
-xbflip1 lastflipdrv flip1 vdd vss spemux_buffer
+xbreadfirst firstreaddrv read_first vdd vss spemux_buffer
+xbflipfirst firstdrv flip_first vdd vss spemux_buffer
+xbreadlast lastdrv read_last vdd vss spemux_buffer
+xbfliplast lastflipdrv flip_last vdd vss spemux_buffer
 
 
 * pair on a loaded line, one per input level
@@ -55,10 +55,10 @@ xline out vcm vdd vss spemux_line_of_pair
 
 vlow low vss 0.15
 vhigh high vss 0.95
-xlowfirst low outlowfirst sample track read0 flip0 vss vss vdd vss droop_line
-xlowlast low outlowlast sample track read1 flip1 vss vss vdd vss droop_line
-xhighfirst high outhighfirst sample track read0 flip0 vss vss vdd vss droop_line
-xhighlast high outhighlast sample track read1 flip1 vss vss vdd vss droop_line
+xlowfirst low outlowfirst sample track read_first flip_first vss vss vdd vss droop_line
+xlowlast low outlowlast sample track read_last flip_last vss vss vdd vss droop_line
+xhighfirst high outhighfirst sample track read_first flip_first vss vss vdd vss droop_line
+xhighlast high outhighlast sample track read_last flip_last vss vss vdd vss droop_line
 
 .control
 save outlowfirst outlowlast outhighfirst outhighlast
