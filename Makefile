@@ -11,7 +11,7 @@ PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl logic check frame-plot crossings
+.PHONY: rtl logic flow check frame-plot crossings
 
 # Build the d_cosim library
 rtl: $(COSIM_DIR)/spemux_cosim.so
@@ -28,13 +28,13 @@ $(COSIM_DIR)/spemux_cosim.so: $(COSIM_SOURCES)
 	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
-# Run the sequencer testbench
-logic: $(ICARUS_DIR)/spemux_sequencer_tb.vvp
-	vvp -n $<
+# Run the sequencer test and the sequencer bench around the model
+logic:
+	scripts/logic_bench.sh $(ICARUS_DIR)
 
-$(ICARUS_DIR)/spemux_sequencer_tb.vvp: $(SEQUENCER_SOURCES) tests/rtl/spemux_sequencer_tb.sv
-	mkdir -p $(ICARUS_DIR)
-	iverilog -g2012 -Wall -o $@ $^
+# Route the sequencer through the kit's stock flow and time it
+flow:
+	flow/run.sh build/flow
 
 # Run sign-off on every configuration, then the script tests
 check: rtl layout
@@ -95,3 +95,24 @@ $(LAYOUT_DIR)/spemux_pair.gds: $(LAYOUT_SOURCES) scripts/add_extblock.py
 layout-plot: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=$(LAYOUT_DIR)/spemux_pair.gds \
 		-rd png=doc/spemux_pair.png -rd lyp=$(KIT_LAYERS)
+
+# Run the model bench at the three corners, outside sign-off
+MODEL_RUN    := build/model
+MODEL_RECORD := $(MODEL_RUN)/spec/model/tt/record.dat
+
+.PHONY: model-run model-fit datasheet-plots
+
+model-run: $(MODEL_RECORD)
+
+$(MODEL_RECORD): $(LAYOUT_DIR)/spemux_pair.gds scripts/model_bench.py model/spemux_model.sv model/spemux_record_tb.sv
+	signoff sim signoff/spemux.toml model --corner tt,slow,fast -j $(JOBS) --out $(MODEL_RUN)
+
+# Copy the typical fit into the model, for the benches that use it alone
+model-fit: $(MODEL_RECORD)
+	cp $(MODEL_RUN)/spec/model/tt/spemux_model_fit.svh model/spemux_model_fit.svh
+
+# Plot the datasheet's curves from the typical run
+datasheet-plots: $(MODEL_RECORD)
+	$(PYTHON) scripts/plot_datasheet.py settling $(MODEL_RUN)/spec/model/tt doc/settling_tt.png
+	$(PYTHON) scripts/plot_datasheet.py transfer $(MODEL_RUN)/spec/model/tt doc/static_error_tt.png
+	$(PYTHON) scripts/plot_datasheet.py spectrum $(MODEL_RUN)/spec/model/tt doc/spectrum_tt.png --channel 0

@@ -4,26 +4,15 @@ Spemux pair settling
 .include ip/spemux_delay.sp
 .include ip/spemux_flipdelay.sp
 .include bench/spemux_line.inc
+.include bench/spemux_pair_fixture.inc
 
 .param tsample=450n tslot0=550n slot=200n tedge=1n
-
-* supplies and references
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-vvcm vcmsrc vss 0.7
-rvcm vcmsrc vcm 100
-iibias0 vdd ibias0 5u
-ribias0 vdd ibias0 20meg
-iibias1 vdd ibias1 5u
-ribias1 vdd ibias1 20meg
 
 * inputs 0.8 V apart from 10 kOhm taps
 vin0 insrc0 vss 0.15
 vin1 insrc1 vss 0.95
-rin0 insrc0 in0 10k
-rin1 insrc1 in1 10k
 
-* control sources from 500 Ohm drivers
+* control sources
 * Both cells sample on one edge. Cell 0 is read in the slot from 550 ns and
 * cell 1 in the next. Read 0 starts high for 10 ns with flip low, so the
 * follower sets the line at VCM and the operating point has no floating node.
@@ -32,22 +21,6 @@ vread0 read0src vss pwl(0 {vdd} 10n {vdd} {10n+tedge} 0
 + {tslot0} 0 {tslot0+tedge} {vdd} {tslot0+slot} {vdd} {tslot0+slot+tedge} 0)
 vread1 read1src vss pwl(0 0 {tslot0+slot} 0 {tslot0+slot+tedge} {vdd}
 + {tslot0+2*slot} {vdd} {tslot0+2*slot+tedge} 0)
-rsample samplesrc sampledrv 500
-rread0 read0src read0drv 500
-rread1 read1src read1drv 500
-
-* control buffers, track delay and flip delays, as in spemux_core
-xbsample sampledrv sample vdd vss spemux_buffer
-xdtrack sample trackdly vdd vss spemux_delay
-xbtrack trackdly track vdd vss spemux_buffer
-xbread0 read0drv read0 vdd vss spemux_buffer
-xbread1 read1drv read1 vdd vss spemux_buffer
-xflip0 read0 flip0 ibias0 vdd vss spemux_flipdelay
-xflip1 read1 flip1 ibias1 vdd vss spemux_flipdelay
-
-* pair under test on the line that a pair sees
-xpair in0 in1 vcm out sample track read0 flip0 read1 flip1 ibias0 ibias1 vdd vss spemux_pair
-xline out vcm vdd vss spemux_line_of_pair
 
 .control
 save out

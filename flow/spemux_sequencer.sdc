@@ -1,0 +1,88 @@
+# Spemux sequencer constraints
+
+set clk_period 400
+set half_period [expr {$clk_period / 2.0}]
+
+# A frame takes at most 2.8 us, and HOLD follows at least 400 ns of tracking
+set hold_period 3200
+
+# Each output must follow its clock edge within this time, which leaves the
+# output buffer its share of the 3 ns from CLK to the switches
+set edge_budget 2.0
+
+# Bound of every asynchronous crossing
+set crossing_bound 5.0
+
+# Clocks
+# CLK is used on both edges and also gates the read enables as data.
+create_clock -name clk -period $clk_period [get_ports clk]
+create_clock -name hold -period $hold_period [get_ports hold]
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# Derate cells and nets by 5%
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+# Drivers and loads of the analog neighbours
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
+set_load 0.005 [all_outputs]
+
+# Keep the kit's fanout limit
+set_max_fanout 8 [current_design]
+
+# Reset input
+set_input_delay -clock clk -max 1.0 [get_ports reset]
+set_input_delay -clock clk -min 0.0 [get_ports reset]
+
+# Read enables
+# An output delay of half a period less the edge budget holds every enable
+# to the budget after whichever CLK edge launched it.
+set read_ports [get_ports {read[*] first}]
+set_output_delay -clock clk -max [expr {$half_period - $edge_budget}] $read_ports
+set_output_delay -clock clk -min 0.0 $read_ports
+set_output_delay -clock clk -clock_fall -add_delay -max [expr {$half_period - $edge_budget}] $read_ports
+set_output_delay -clock clk -clock_fall -add_delay -min 0.0 $read_ports
+
+# Sample and busy
+# Both follow HOLD through held. Their return at the end of the frame passes
+# held's clear arc, which the timer leaves out.
+set hold_ports [get_ports {sample busy}]
+set_output_delay -clock hold -max [expr {$hold_period - $edge_budget}] $hold_ports
+set_output_delay -clock hold -min 0.0 $hold_ports
+
+# Find the ends of the crossings
+set held_flop [all_registers -clock hold]
+set held_clear [all_registers -clock hold -async_pins]
+set sync_input [get_pins sync_stage1*/D]
+if {![llength $held_flop] || ![llength $held_clear] || ![llength $sync_input]} {
+    error "the netlist has lost the held flop or the synchroniser"
+}
+
+# RESET is asynchronous to both clocks. The bound keeps its recovery paths
+# short against the 200 ns half period.
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_ports reset]
+
+# While RESET is asserted, every CLK flop has its reset value at D, so a
+# release near a CLK edge leaves them all at 0 and removal does not apply.
+# RESET is released between frames, away from any HOLD edge, so held needs
+# no removal check either.
+set_false_path -hold -from [get_ports reset]
+
+# held changes with HOLD, which has no phase relation to CLK, and
+# sync_stage1 is the first stage of its synchroniser. The bound keeps the
+# start of the frame two to three periods after HOLD.
+set_max_delay $crossing_bound -ignore_clock_latency -from $held_flop -to $sync_input
+
+# The synchroniser takes held at any phase, so hold does not apply there
+set_false_path -hold -from $held_flop -to $sync_input
+
+# frame_clear comes from CLK flops and clears held, whose clock is HOLD. The
+# bound keeps the release, on the falling edge after slot 7, well inside
+# the 400 ns of tracking that come before the next HOLD.
+set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks clk] -to $held_clear
+
+# No HOLD edge meets the release in that time, so removal does not apply
+set_false_path -hold -from [get_clocks clk] -to $held_clear
