@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-Each bench was run with `signoff sim CONFIG BENCH --corner CORNER`, one ngspice thread a run. The times are the wall time from the start of the ngspice run to the end of its log, on an 8-core machine that was running two to four other single-threaded simulations at the same time, so they stand close to the CPU time of the run. The frame, feedthrough, droop and pair benches simulate the extracted pair, the others the schematic. The logic bench was timed with `time make -s logic`.
+Each bench was run with `signoff sim CONFIG BENCH --corner CORNER`, one ngspice thread a run. The times are the wall time from the start of the ngspice run to the end of its log, on an 8-core machine that was running two to four other single-threaded simulations at the same time, so they stand close to the CPU time of the run. The frame, feedthrough, droop, pair and model benches simulate the extracted pair, the others the schematic. The logic bench was timed with `time make -s logic`, and the flow time is from its own log.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +33,15 @@ Each bench was run with `signoff sim CONFIG BENCH --corner CORNER`, one ngspice 
    * - noise
      - operating points and noise runs at three held levels
      - 5 s at tt
+   * - model
+     - five transient runs of one extracted pair side by side, three that the fit uses (4.4, 5.5 and 2.7 us) and two that judge the model (4.5 and 3.0 us), then the model in Icarus over 4096 frames
+     - 2.1 min at tt alone, about 7 CPU minutes, and about 3 s for the record
    * - logic
-     - the Icarus sequencer test, 68 us of simulated time
-     - under 1 s
+     - the Icarus sequencer test, 68 us of simulated time, and the bench around the model, 55 us
+     - about 4 s for both
+   * - flow
+     - synthesis, placement, clock tree, routing and two timing sessions of the sequencer, on two cores
+     - about 76 s
 
 In the clean-clone run of `.ci/run` on 8 cores, with eight simulations at a time, the feedthrough runs took 20.3 to 20.5 minutes, the frame runs 7.5 to 8.7 minutes, the droop run 140 s and the transfer runs 38 to 59 s. The whole of `.ci/run` took 22.6 minutes, and 22.2 minutes in a second clean-clone run after the loop bench's operating point was mended, which gave the same figures.
 

@@ -86,3 +86,20 @@ Metal2 risers too close
 
 Droop through the neighbour's summing net
    On the extracted pair the droop bench reads 0.49 mV at the fast corner against 0.13 mV on the schematic. When S1 and S2 open, their charge drops both plates of a cell holding 0.15 V by about 170 mV, so the signal plate falls to about -0.02 V. S1's NMOS then conducts below threshold and the pair of plates drifts back up by about 160 mV over the next 1.7 us, while the held difference barely moves. Each summing net sees 8.2 fF of the other cell's summing net, so the neighbour's drift moves a cell that is read late by about 0.5 mV against one read early. Spacing the capacitor units 4 um apart instead of 1.8 um cut that coupling only to 6.2 fF in a trial extraction of the row, since most of it comes from the summing buses, and would have widened the tile beyond the amplifiers, so the row was kept. The droop row is still met at every corner and crossing (0.41 mV at the worst crossing).
+
+Model
+-----
+
+The model bench simulates the extracted pair, so the figures in these notes are extracted, at typical.
+
+Droop from a second read of the same cell
+   The first fit run read both cells of its last frame a second time, 1.6 us after their first reads, and took the droop from the difference. The second read of a cell at 0.95 V came out 1.7 mV lower than the first, and one at 0.15 V 0.6 mV higher, because A and D inject charge onto the floating plates when a read ends. The fit run now reads the mid-range frame twice as two frames, once 500 ns and once 2.1 us into the hold, and the droop is the difference of the two first reads.
+
+Crosstalk between the two cells of a pair
+   A model with one pedestal curve could not follow both cells of the pair. With its partner at 0.15, 0.55 and 0.95 V, the cell read first gave 2.4, 1.8 and 0.8 mV of error at 0.55 V The partner's plates drop by a level-dependent amount when its S1 opens, and that reaches the cell through the 8.2 fF between the two summing nets (see the layout note on droop). The cell read second also moved, by up to 0.5 mV, through the partner's D opening at the end of its read. The model now adds a crosstalk curve for each position in the pair, fitted at the same five levels as the pedestal. The cell read first carries about 1.7 mV per volt of its partner's level, and its SFDR in the model's long record is 55 dB, set by the partner's tone.
+
+One time constant for a tail of two
+   The first fit took the settling time constant from the last 5 mV of each slot's tail, which gave 24.5 ns. The tail ends in a slow part of about 1 mV, so that time constant applied to the whole step left 0.9 mV at the end of the slot, and the agreement read 0.97 mV. The time constant is now the one with which the model's slew-then-settle law reaches 1 mV at the same time as the transistors in each slot of the fit run (median 7.4 ns at typical), and the slews are measured between 20 and 80 % of the largest step of each phase and direction.
+
+Crosstalk that changes with hold time
+   Fitted 100 ns into the hold and judged 500 ns into it, the model was 0.4 mV off on the cell read first whose partner held 0.15 V. The partner's plates drift back over some 300 ns after the sampling edge, so that cell read 2.44, 2.15 and 2.09 mV of error 100, 500 and 900 ns into the hold. The fit run now reads its slots 500 ns into the hold and the judged run 900 ns into it, and the model keeps a constant crosstalk. Slots of a real frame start 0.8 to 2.6 us into the hold.

@@ -63,8 +63,8 @@ First review
    * - R10
      - A model that fits its pedestal at the nine judged levels agrees by construction.
      - low
-     - The pedestal is fitted at five levels and judged at nine levels of a separate transistor run.
-     - model bench, not built yet.
+     - The pedestal and the pair's crosstalk are fitted at five levels in the fit runs, and the model is judged at nine levels against judged runs that the fit does not use, read later in the hold and against other partners.
+     - model bench at typical (row model_agreement).
    * - R11
      - The plan gave two to four periods from HOLD to slot 0, but the logic gives two to three.
      - low
@@ -97,7 +97,7 @@ Second review
      - Slot 0 starts two or three periods after HOLD depending on where HOLD falls against CLK, and no pin marks it, so an ADC that counts edges can file channel 2 as channel 0.
      - medium
      - A new output, FIRST, is high exactly during slot 0. The channel order is defined from it.
-     - Icarus sequencer test. The frame and feedthrough scripts find the slots from CLK and FIRST alone.
+     - Icarus sequencer test, and the logic bench around the model, whose ADC finds the slots from CLK and FIRST. The frame and feedthrough scripts find the slots from CLK and FIRST alone.
    * - R15
      - A 1 TOhm DC path cannot carry the summing node's leakage (62 pA at ff and 85 C would need 62 V), so the loop bench biases the amplifier at a rail and reports a margin for a state the cell never uses.
      - high
@@ -145,4 +145,4 @@ Review of the first cut
      - Between frames no cell drives the line, so it floats. An ADC that samples outside BUSY reads an undefined level.
      - low
      - The datasheet states that OUT is valid only in slots and is undriven between frames.
-     - datasheet, not written yet.
+     - datasheet, section Operation.

@@ -35,6 +35,7 @@ FIT_PLAN = [((0.15, MID), FIT_LATENCY_NS), ((MID, 0.15), FIT_LATENCY_NS), ((0.35
             ((MID, 0.35), FIT_LATENCY_NS), ((MID, MID), FIT_LATENCY_NS), ((0.75, MID), FIT_LATENCY_NS),
             ((MID, 0.75), FIT_LATENCY_NS), ((0.95, MID), FIT_LATENCY_NS), ((MID, 0.95), FIT_LATENCY_NS),
             ((MID, MID), FIT_LATENCY_NS + DROOP_NS)]
+DROOP_FRAMES = (4, 9)
 
 # Judged run: the nine levels against other partners, read later in the hold
 JUDGED_LATENCY_NS = 900.0
@@ -43,6 +44,10 @@ JUDGED_PLAN = [((0.15, 0.75), JUDGED_LATENCY_NS), ((0.25, 0.95), JUDGED_LATENCY_
                ((0.55, 0.15), JUDGED_LATENCY_NS)]
 TRACK_NS = 200.0
 RECORD_FRAMES = 4096
+
+# Each plan is simulated as separate runs side by side, by frame numbers
+FIT_RUNS = {"fit_a": (0, 4), "fit_b": (4, 9), "fit_c": (9, 10)}
+JUDGED_RUNS = {"judged_a": (0, 3), "judged_b": (3, 5)}
 
 
 class BenchError(Exception):
@@ -72,15 +77,17 @@ class Slot:
     partner: float
 
 
-def build_timeline(plan, track_ns):
+def build_timeline(plan, track_ns, first_index=0):
     """Lay out frames back to back from (levels, latency) pairs.
 
     Both cells sample on one edge, and cell 0 is read first, then cell 1.
+    Frames are numbered from first_index, so that the frames of several
+    runs of one plan keep their places in it.
     """
     frames = []
     slots = []
     start = 20.0
-    for index, (levels, latency_ns) in enumerate(plan):
+    for index, (levels, latency_ns) in enumerate(plan, start=first_index):
         frame = Frame(tuple(levels), start, track_ns, latency_ns)
         first = frame.sample_ns + latency_ns
         frame.reads = [(0, first), (1, first + SLOT_NS)]
@@ -157,7 +164,7 @@ def write_deck(folder, name, frames, stop_ns):
 .control
 set num_threads=1
 option klu
-save out read0 read1 flip0 flip1 read0src read1src samplesrc
+save out read0src flip0 read1src flip1 samplesrc
 tran 0.2n {stop_ns:.1f}n 0 1n
 wrdata {name}.dat v(out) v(read0src) v(flip0) v(read1src) v(flip1) v(samplesrc)
 .endc
@@ -171,6 +178,8 @@ wrdata {name}.dat v(out) v(read0src) v(flip0) v(read1src) v(flip1) v(samplesrc)
 def run_ngspice(deck):
     """Run one deck in its folder and refuse a failed run."""
     log = deck.with_suffix(".log")
+    data = deck.with_suffix(".dat")
+    data.unlink(missing_ok=True)
     print(f"model: ngspice {deck.name}, log in {log}", flush=True)
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
@@ -181,7 +190,6 @@ def run_ngspice(deck):
     for line in text.splitlines():
         if line.startswith("ERROR") or "simulation(s) aborted" in line or "Timestep too small" in line:
             raise BenchError(f"ngspice {deck.name}: {line.strip()}")
-    data = deck.with_suffix(".dat")
     if not data.exists():
         raise BenchError(f"ngspice {deck.name} wrote no {data.name}")
     return data
@@ -193,6 +201,9 @@ def read_wave(path):
     if raw.ndim != 2 or raw.shape[1] != 12 or raw.shape[0] < 100:
         raise BenchError(f"{path.name}: expected 12 columns of a transient, got {raw.shape}")
     time_ns = raw[:, 0] * 1e9
+
+    # The read and sample columns are the sources ahead of the buffers,
+    # where the sequencer's edges would be
     names = ["out", "read0", "flip0", "read1", "flip1", "sample"]
     wave = {name: raw[:, 2 * i + 1] for i, name in enumerate(names)}
     if not np.all(np.isfinite(raw)):
@@ -216,22 +227,11 @@ def at(time_ns, signal, t):
     return float(np.interp(t, time_ns, signal))
 
 
-def crossing_time(t, v, level, falling):
-    """First time a segment crosses a level in the given direction."""
-    beyond = v <= level if falling else v >= level
-    index = np.argmax(beyond)
-    if not beyond[index] or index == 0:
-        raise BenchError(f"the line never crossed {level:.3f} V")
-    t0, t1, v0, v1 = t[index - 1], t[index], v[index - 1], v[index]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def slew(t, v, start_v, end_v):
     """Slope between 20 % and 80 % of a step, in V/ns."""
     step = end_v - start_v
-    falling = step < 0
-    early = crossing_time(t, v, start_v + 0.2 * step, falling)
-    late = crossing_time(t, v, start_v + 0.8 * step, falling)
+    early = crossing(t, v, start_v + 0.2 * step, t[0] - 1.0, rising=step > 0)
+    late = crossing(t, v, start_v + 0.8 * step, t[0] - 1.0, rising=step > 0)
     return 0.6 * abs(step) / (late - early)
 
 
@@ -315,7 +315,7 @@ def level_index(level):
 
 
 def fit_model(frames, measured):
-    """Model parameters from the slots of the fit run."""
+    """Model parameters from the slots of the fit runs."""
     params = {
         "preset_ns": float(np.median([m["preset_ns"] for m in measured])),
         "offset_v": float(np.median([m["preset_v"] for m in measured])) - VCM,
@@ -327,7 +327,7 @@ def fit_model(frames, measured):
                                ("read", True, "rise_v_per_ns"), ("read", False, "fall_v_per_ns")):
         steps = [(step, rate) for m in measured for p, up, step, rate in m["slews"] if p == phase and up == rising]
         if not steps:
-            raise BenchError(f"the fit run has no {'rising' if rising else 'falling'} {phase} step")
+            raise BenchError(f"the fit runs have no {'rising' if rising else 'falling'} {phase} step")
         largest = max(step for step, _ in steps)
         params[key] = float(np.median([rate for step, rate in steps if step > largest - 0.02]))
     taus = []
@@ -338,8 +338,8 @@ def fit_model(frames, measured):
     params["tau_ns"] = float(np.median(taus))
 
     # Droop from the mid-range frame read early and late
-    early = [m for m in measured if m["slot"].frame == 4]
-    late = [m for m in measured if m["slot"].frame == len(frames) - 1]
+    early = [m for m in measured if m["slot"].frame == DROOP_FRAMES[0]]
+    late = [m for m in measured if m["slot"].frame == DROOP_FRAMES[1]]
     rates = []
     for first, second in zip(early, late):
         rates.append((second["last_v"] - first["last_v"]) / (second["start_ns"] - first["start_ns"]))
@@ -351,7 +351,7 @@ def fit_model(frames, measured):
     errors = []
     for m in measured:
         slot = m["slot"]
-        if slot.frame == len(frames) - 1:
+        if slot.frame == DROOP_FRAMES[1]:
             continue
         row = np.zeros(15)
         row[level_index(slot.level)] = 1.0
@@ -446,35 +446,47 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Transistor runs, the fit and the judged one side by side
-    fit_frames, fit_slots, fit_stop = build_timeline(FIT_PLAN, TRACK_NS)
-    judged_frames, judged_slots, judged_stop = build_timeline(JUDGED_PLAN, TRACK_NS)
-    decks = [write_deck(folder, "fit", fit_frames, fit_stop),
-             write_deck(folder, "judged", judged_frames, judged_stop)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        fit_data, judged_data = list(pool.map(run_ngspice, decks))
+    # Transistor runs, each plan cut into runs that go side by side
+    runs = {}
+    for plan, cuts in ((FIT_PLAN, FIT_RUNS), (JUDGED_PLAN, JUDGED_RUNS)):
+        for name, (first, last) in cuts.items():
+            runs[name] = build_timeline(plan[first:last], TRACK_NS, first)
+    judged_levels = {slot.level for name in JUDGED_RUNS for slot in runs[name][1]}
+    if sorted(judged_levels) != JUDGED_LEVELS:
+        raise BenchError("the judged runs do not read each of the nine levels")
+    decks = [write_deck(folder, name, frames, stop) for name, (frames, _, stop) in runs.items()]
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        data = dict(zip(runs, pool.map(run_ngspice, decks)))
 
     # Fit the model
-    print("model: fitting the model to the fit run", flush=True)
-    time_ns, wave = read_wave(fit_data)
-    measured = measure_slots(time_ns, wave, fit_slots, vdd)
+    print("model: fitting the model to the fit runs", flush=True)
+    fit_frames = []
+    measured = []
+    for name in FIT_RUNS:
+        frames, slots, _ = runs[name]
+        time_ns, wave = read_wave(data[name])
+        fit_frames += frames
+        measured += measure_slots(time_ns, wave, slots, vdd)
     params = fit_model(fit_frames, measured)
     fit_path = write_fit(folder, params, corner)
     print(f"model: parameters in {fit_path}", flush=True)
 
-    # Judge it against the other run
-    print("model: judging the model against the judged run", flush=True)
-    time_ns, wave = read_wave(judged_data)
-    probes = [slot.start_ns + SLOT_NS - 0.5 for slot in judged_slots]
-    transistors = np.array([at(time_ns, wave["out"], t) for t in probes])
-    model = run_model(folder, folder, judged_frames, probes, "judged_slots")
-    difference = model - transistors
-    for slot, t_v, m_v, d in zip(judged_slots, transistors, model, difference):
-        print(f"model: cell {slot.cell} at {slot.level:.2f} V, partner {slot.partner:.2f} V: "
-              f"transistors {t_v:.6f} V, model {m_v:.6f} V, difference {1e3 * d:+.3f} mV")
+    # Judge it against the other runs
+    print("model: judging the model against the judged runs", flush=True)
+    differences = []
+    for name in JUDGED_RUNS:
+        frames, slots, stop = runs[name]
+        time_ns, wave = read_wave(data[name])
+        probes = [slot.start_ns + SLOT_NS - 0.5 for slot in slots]
+        transistors = np.array([at(time_ns, wave["out"], t) for t in probes])
+        model = run_model(folder, folder, frames, probes, f"{name}_slots")
+        for slot, t_v, m_v in zip(slots, transistors, model):
+            differences.append(m_v - t_v)
+            print(f"model: cell {slot.cell} at {slot.level:.2f} V, partner {slot.partner:.2f} V: "
+                  f"transistors {t_v:.6f} V, model {m_v:.6f} V, difference {1e3 * (m_v - t_v):+.3f} mV")
 
-    # Model line through the whole judged run, for the datasheet's settling plot
-    run_model(folder, folder, judged_frames, list(np.arange(1.0, judged_stop, 0.5)), "judged_trace")
+        # Model line through the whole run, for the datasheet's settling plot
+        run_model(folder, folder, frames, list(np.arange(1.0, stop, 0.5)), f"{name}_trace")
 
     # Long record of sines through the sequencer and the fitted model
     print(f"model: record of {RECORD_FRAMES} frames with a coherent sine on every channel", flush=True)
@@ -501,7 +513,7 @@ def main():
     print(f"tau_ns = {params['tau_ns']:.3f}")
     print(f"preset_ns = {params['preset_ns']:.3f}")
     print(f"droop_mv_per_us = {1e6 * params['droop_v_per_ns']:.5f}")
-    print(f"agreement_mv = {1e3 * np.max(np.abs(difference)):.4f}")
+    print(f"agreement_mv = {1e3 * np.max(np.abs(differences)):.4f}")
 
 
 if __name__ == "__main__":

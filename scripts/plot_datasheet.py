@@ -18,18 +18,28 @@ import spectrum  # noqa: E402
 SIZE = (6.4, 3.6)
 
 
-def judged_run(run):
-    """Transistor waveform, slots and the model's line of a judged run."""
-    frames, slots, _ = model_bench.build_timeline(model_bench.JUDGED_PLAN, model_bench.TRACK_NS)
-    time_ns, wave = model_bench.read_wave(run / "judged.dat")
-    model = np.loadtxt(run / "judged_trace_line.txt", ndmin=2)
-    return slots, time_ns, wave["out"], model[:, 0], model[:, 1]
+def judged_runs(run):
+    """Slots, transistor waveform and the model's values of each judged run."""
+    for name, (first, last) in model_bench.JUDGED_RUNS.items():
+        _, slots, _ = model_bench.build_timeline(model_bench.JUDGED_PLAN[first:last], model_bench.TRACK_NS, first)
+        time_ns, wave = model_bench.read_wave(run / f"{name}.dat")
+        values = np.loadtxt(run / f"{name}_slots_line.txt", ndmin=2)[:, 1]
+        trace = np.loadtxt(run / f"{name}_trace_line.txt", ndmin=2)
+        if len(values) != len(slots):
+            raise SystemExit(f"plot: {len(values)} model values for {len(slots)} slots in {name}")
+        yield slots, time_ns, wave["out"], values, trace
 
 
 def plot_settling(run, png):
     """The slot that reads 0.15 V after the line sat at 0.55 V."""
-    slots, time_ns, line, model_ns, model_v = judged_run(run)
-    slot = next(s for s in slots if s.cell == 1 and abs(s.level - 0.15) < 1e-9)
+    for slots, time_ns, line, _, trace in judged_runs(run):
+        found = [s for s in slots if s.cell == 1 and abs(s.level - 0.15) < 1e-9]
+        if found:
+            break
+    else:
+        raise SystemExit("plot: no judged slot reads 0.15 V in the cell read second")
+    slot = found[0]
+    model_ns, model_v = trace[:, 0], trace[:, 1]
     print(f"plot: settling of cell {slot.cell} at {slot.level} V from {slot.start_ns} ns")
     fig, (full, close) = plt.subplots(1, 2, figsize=SIZE)
     for axis in (full, close):
@@ -42,7 +52,7 @@ def plot_settling(run, png):
         axis.grid(alpha=0.3)
     final = model_bench.at(time_ns, line, slot.start_ns + model_bench.SLOT_NS - 0.5)
     close.set_ylim(final - 3e-3, final + 3e-3)
-    close.set_ylabel("OUT (V), 1 mV grid")
+    close.set_ylabel("OUT less its final value")
     close.set_yticks(np.arange(final - 3e-3, final + 3.1e-3, 1e-3))
     close.set_yticklabels([f"{(y - final) * 1e3:+.0f} mV" for y in close.get_yticks()])
     full.set_ylabel("OUT (V)")
@@ -54,13 +64,15 @@ def plot_settling(run, png):
 
 def plot_transfer(run, png):
     """Static error of the nine judged levels, transistors and model."""
-    slots, time_ns, line, _, _ = judged_run(run)
     probes = model_bench.SLOT_NS - 0.5
+    slots, transistors, model = [], [], []
+    for run_slots, time_ns, line, values, _ in judged_runs(run):
+        slots += run_slots
+        transistors += [model_bench.at(time_ns, line, s.start_ns + probes) for s in run_slots]
+        model += list(values)
     levels = np.array([s.level for s in slots])
-    transistors = np.array([model_bench.at(time_ns, line, s.start_ns + probes) for s in slots])
-    model = np.loadtxt(run / "judged_slots_line.txt", ndmin=2)[:, 1]
-    if len(model) != len(slots):
-        raise SystemExit(f"plot: {len(model)} model values for {len(slots)} slots")
+    transistors = np.array(transistors)
+    model = np.array(model)
     print(f"plot: static error at {len(slots)} slots")
     fig, axis = plt.subplots(figsize=SIZE)
     for cell, marker in ((0, "o"), (1, "s")):

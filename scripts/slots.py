@@ -39,6 +39,26 @@ def run_file(name):
     return os.path.join(folder, name)
 
 
+def numeric_rows(path, rows, width):
+    """Rows of numbers from rows of words, the first on line 2; blank rows are skipped.
+
+    A row that is short, long, not numeric or not finite is refused.
+    """
+    values = []
+    for number, words in enumerate(rows, start=2):
+        if not words:
+            continue
+        if len(words) != width:
+            raise MeasureError(f"{path} line {number} has {len(words)} fields, not {width}")
+        try:
+            values.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric") from None
+        if not all(np.isfinite(values[-1])):
+            raise MeasureError(f"{path} line {number} holds a value that is not finite")
+    return values
+
+
 def read_table(path, columns):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -56,17 +76,7 @@ def read_table(path, columns):
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
 
     # Parse every row and refuse any that is short or not numeric
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise MeasureError(f"{path} line {number} has {len(words)} fields, not {len(names)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
+    data = np.array(numeric_rows(path, lines[1:], len(names)))
     time = data[:, names.index("time")]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")

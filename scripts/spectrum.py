@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from slots import SLOTS, MeasureError, fail  # noqa: E402
+from slots import SLOTS, MeasureError, fail, numeric_rows  # noqa: E402
 
 MIN_FRAMES = 256
 COLUMNS = [f"ch{channel}" for channel in range(SLOTS)]
@@ -88,19 +88,7 @@ def read_record(path):
         raise MeasureError(f"{path}: frame period {words[2]!r} must be positive")
 
     # Parse every frame and refuse a short, long or garbled line
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {len(COLUMNS)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric") from None
-        if not all(np.isfinite(rows[-1])):
-            raise MeasureError(f"{path} line {number} holds a value that is not finite")
+    rows = numeric_rows(path, [line.split() for line in lines[1:]], len(COLUMNS))
     if len(rows) < MIN_FRAMES:
         raise MeasureError(f"{path} holds {len(rows)} frames, at least {MIN_FRAMES} are needed")
     return period, np.array(rows)

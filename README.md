@@ -13,6 +13,8 @@ Each channel is a flip-around sample-and-hold cell with its own two-stage Miller
  spemux_sequencer ──► BUSY, FIRST
 ```
 
+The datasheet, doc/datasheet.rst, tells you how to use the IP: pins, frame timing, electrical characteristics at the three corners, the real-number model and the sequencer's implementation.
+
 ## Results
 
 Every figure below comes from a run of `make check` in a clean clone (the whole of `.ci/run`), which left them in build/signoff/spemux/spec/values.csv and build/signoff/spemux_pair/spec/values.csv. A second clean-clone run of the present tree gave the same figures. The netlist column says what the bench simulated. "Extracted" means the four pairs are the netlist that signoff extracts from the drawn pair, while the bias, buffers and delays stay schematic; the run's cells.spice begins with "spemux_pair, extracted by Magic". "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
@@ -33,8 +35,13 @@ Every figure below comes from a run of `make check` in a clean clone (the whole 
 | phase margin, worst of read and preset | 55 deg | 68.8 deg | 67.5 deg | 67.9 deg | loop | schematic |
 | held noise, estimate (stretch) | 150 uV | 216 uV | 198 uV | 249 uV | noise | schematic |
 | settling at 10 MS/s, 75 ns into the slot (stretch) | 1 mV | 111 mV | | | frame at 5 MHz | extracted |
+| model agreement, nine levels | 0.5 mV | 0.27 mV | | | model | extracted and model |
+| line preset that the model fits, own row | 30 to 50 ns | 43.4 ns | | | model | extracted |
+| sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic | RTL and model |
+| setup and hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.71 and 0.12 ns | | | flow | routed |
+| routing and antenna violations | 0 | 0 | | | flow | routed |
 
-The line preset lasted 42.7 ns at tt, 50.7 ns at slow and 38.3 ns at fast in the same frame runs, and the idle follower's margin was 91 to 97 degrees. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures. The droop row has the least margin. Its bench compares cell 0 of two identical pairs, one read first and one 1.6 us later, and the extracted pair droops about four times as much as the schematic did (0.13 mV).
+The model, logic and flow rows were added after that run. Their figures here come from `make model-run` (model) and from `signoff sim signoff/spemux.toml model logic flow --corner tt` (logic and flow). The line preset lasted 42.7 ns at tt, 50.7 ns at slow and 38.3 ns at fast in the same frame runs, and the idle follower's margin was 91 to 97 degrees. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures. The droop row has the least margin. Its bench compares cell 0 of two identical pairs, one read first and one 1.6 us later, and the extracted pair droops about four times as much as the schematic did (0.13 mV).
 
 ![One frame at typical](doc/frame_tt.png)
 
@@ -82,15 +89,20 @@ OUT is valid only during slots. Between frames no cell drives the line, so it fl
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. That is the verdict `make check` gives now for signoff/spemux.toml, where the five rows that have no bench yet are pending. signoff/spemux_pair.toml, the drawn pair, passes.
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench now, and the pending list holds only the two stretch rows that are not met, which gate nothing. signoff/spemux_pair.toml checks the drawn pair.
 
-Two commands do everything:
+These commands build and check everything:
 
 ```
 make layout       # draw the pair in batch Magic, build/layout/spemux_pair.gds
 make layout-plot  # doc/spemux_pair.png from that GDS
 make frame-plot   # one frame at typical, and doc/frame_tt.png
 make crossings    # the shortest benches at the crossings of the ranges, outside CI
+make logic        # the sequencer test and the sequencer bench around the model
+make flow         # the sequencer through the stock OpenROAD flow, build/flow
+make model-run    # the model bench at tt, slow and fast, build/model
+make model-fit    # model/spemux_model_fit.svh from the typical model run
+make datasheet-plots  # the datasheet's curves from the typical model run
 make check        # signoff run on every configuration in signoff/, then the script tests
 ```
 
@@ -103,17 +115,10 @@ make check        # signoff run on every configuration in signoff/, then the scr
 | ip/ | one hand-written SPICE subcircuit a block, from spemux_core down |
 | layout/ | the Magic script that draws spemux_pair, and its two block files |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number model, its typical fit, and the record and replay benches that run it |
+| flow/ | the OpenROAD flow script, configuration and constraints of the sequencer |
 | bench/ | ngspice decks, one a bench, and their shared fixtures |
-| scripts/ | the measurement scripts that the frame and feedthrough benches run, and the GDS post-processing and picture scripts |
+| scripts/ | the measurement scripts that the frame and feedthrough benches run, the model bench, the spectrum script, the logic bench script, and the GDS post-processing and picture scripts |
 | signoff/ | the locked limits, the configurations of the core and of the drawn pair, and the pending list |
 | tests/ | tests of the scripts and the sequencer, with their cases, and the planted faults |
-| doc/ | design review, design notes, crossings, CPU times and pictures |
-
-## Not done yet
-
-These parts are not built, and each stands in signoff/pending with its reason:
-
-- the real-number model, its model bench and the sequencer bench around it
-- the sequencer through the OpenROAD flow
-- the datasheet
-- the planted faults that need the model and the logic
+| doc/ | the datasheet, design review, design notes, crossings, CPU times and pictures |
