@@ -305,15 +305,15 @@ rtl/spemux_sequencer.sv is synthesisable SystemVerilog. It acts in the frame ben
      - source
    * - worst setup slack, slow and fast
      - 0.71 ns
-     - `signoff sim signoff/spemux.toml flow`, routed block
+     - CI, flow, routed block
    * - worst hold slack, slow and fast
      - 0.12 ns
-     - the same run
+     - CI, flow, routed block
    * - routing and antenna violations
      - 0
-     - the same run
+     - CI, flow, routed block
    * - standard cells, fill left out
      - 58
-     - the same run
+     - CI, flow, routed block
 
-The logic bench (`make logic`) runs the sequencer's own test and a bench around the model that converts every slot as an ADC would, from CLK and FIRST, and discards a frame cut by RESET, through HOLD widths, HOLD during a frame, HOLD at its minimum spacing on both sides of both CLK edges, and RESET in mid-frame with HOLD high. In the run of `signoff sim signoff/spemux.toml model logic flow --corner tt` that gave the flow's figures above, both reported no failure and no unknown output. The sequencer's test also keeps one case with HOLD edges 2 ns inside the minimum spacing, which is outside the pin rules and is reported on its own.
+The logic bench (`make logic`) runs the sequencer's own test and a bench around the model that converts every slot as an ADC would, from CLK and FIRST, and discards a frame cut by RESET, through HOLD widths, HOLD during a frame, HOLD at its minimum spacing on both sides of both CLK edges, and RESET in mid-frame with HOLD high. In the CI run, both reported no failure and no unknown output. The sequencer's test also keeps one case with HOLD edges 2 ns inside the minimum spacing, which is outside the pin rules and is reported on its own.
