@@ -5,32 +5,32 @@
 `include "spemux_model_fit.svh"
 
 module spemux_model #(
-    parameter real VCM            = 0.70,
-    parameter real OFFSET_V       = `SPEMUX_OFFSET_V,
-    parameter real LEVEL_LOW_V    = `SPEMUX_LEVEL_LOW_V,
-    parameter real LEVEL_STEP_V   = `SPEMUX_LEVEL_STEP_V,
-    parameter real PEDESTAL0_V    = `SPEMUX_PEDESTAL0_V,
-    parameter real PEDESTAL1_V    = `SPEMUX_PEDESTAL1_V,
-    parameter real PEDESTAL2_V    = `SPEMUX_PEDESTAL2_V,
-    parameter real PEDESTAL3_V    = `SPEMUX_PEDESTAL3_V,
-    parameter real PEDESTAL4_V    = `SPEMUX_PEDESTAL4_V,
-    parameter real FIRST0_V       = `SPEMUX_FIRST0_V,
-    parameter real FIRST1_V       = `SPEMUX_FIRST1_V,
-    parameter real FIRST2_V       = `SPEMUX_FIRST2_V,
-    parameter real FIRST3_V       = `SPEMUX_FIRST3_V,
-    parameter real FIRST4_V       = `SPEMUX_FIRST4_V,
-    parameter real SECOND0_V      = `SPEMUX_SECOND0_V,
-    parameter real SECOND1_V      = `SPEMUX_SECOND1_V,
-    parameter real SECOND2_V      = `SPEMUX_SECOND2_V,
-    parameter real SECOND3_V      = `SPEMUX_SECOND3_V,
-    parameter real SECOND4_V      = `SPEMUX_SECOND4_V,
+    parameter real VCM                  = 0.70,
+    parameter real OFFSET_V             = `SPEMUX_OFFSET_V,
+    parameter real LEVEL_LOW_V          = `SPEMUX_LEVEL_LOW_V,
+    parameter real LEVEL_STEP_V         = `SPEMUX_LEVEL_STEP_V,
+    parameter real PEDESTAL0_V          = `SPEMUX_PEDESTAL0_V,
+    parameter real PEDESTAL1_V          = `SPEMUX_PEDESTAL1_V,
+    parameter real PEDESTAL2_V          = `SPEMUX_PEDESTAL2_V,
+    parameter real PEDESTAL3_V          = `SPEMUX_PEDESTAL3_V,
+    parameter real PEDESTAL4_V          = `SPEMUX_PEDESTAL4_V,
+    parameter real FIRST0_V             = `SPEMUX_FIRST0_V,
+    parameter real FIRST1_V             = `SPEMUX_FIRST1_V,
+    parameter real FIRST2_V             = `SPEMUX_FIRST2_V,
+    parameter real FIRST3_V             = `SPEMUX_FIRST3_V,
+    parameter real FIRST4_V             = `SPEMUX_FIRST4_V,
+    parameter real SECOND0_V            = `SPEMUX_SECOND0_V,
+    parameter real SECOND1_V            = `SPEMUX_SECOND1_V,
+    parameter real SECOND2_V            = `SPEMUX_SECOND2_V,
+    parameter real SECOND3_V            = `SPEMUX_SECOND3_V,
+    parameter real SECOND4_V            = `SPEMUX_SECOND4_V,
     parameter real PRESET_RISE_V_PER_NS = `SPEMUX_PRESET_RISE_V_PER_NS,
     parameter real PRESET_FALL_V_PER_NS = `SPEMUX_PRESET_FALL_V_PER_NS,
-    parameter real RISE_V_PER_NS  = `SPEMUX_RISE_V_PER_NS,
-    parameter real FALL_V_PER_NS  = `SPEMUX_FALL_V_PER_NS,
-    parameter real TAU_NS         = `SPEMUX_TAU_NS,
-    parameter real PRESET_NS      = `SPEMUX_PRESET_NS,
-    parameter real DROOP_V_PER_NS = `SPEMUX_DROOP_V_PER_NS
+    parameter real RISE_V_PER_NS        = `SPEMUX_RISE_V_PER_NS,
+    parameter real FALL_V_PER_NS        = `SPEMUX_FALL_V_PER_NS,
+    parameter real TAU_NS               = `SPEMUX_TAU_NS,
+    parameter real PRESET_NS            = `SPEMUX_PRESET_NS,
+    parameter real DROOP_V_PER_NS       = `SPEMUX_DROOP_V_PER_NS
 ) (
     input  real        in0,
     input  real        in1,
@@ -110,21 +110,25 @@ module spemux_model #(
     function automatic real approach(input real from_v, input real to_v, input real dt,
                                      input real rise_v_per_ns, input real fall_v_per_ns);
         real step_v;
+        real size_v;
+        real sign;
         real rate;
         real linear_v;
         real slew_ns;
 
         step_v   = to_v - from_v;
+        sign     = step_v > 0.0 ? 1.0 : -1.0;
+        size_v   = sign * step_v;
         rate     = step_v > 0.0 ? rise_v_per_ns : fall_v_per_ns;
         linear_v = rate * TAU_NS;
         if (dt <= 0.0)
             return from_v;
-        if ((step_v > 0.0 ? step_v : -step_v) <= linear_v)
+        if (size_v <= linear_v)
             return to_v - step_v * $exp(-dt / TAU_NS);
-        slew_ns = ((step_v > 0.0 ? step_v : -step_v) - linear_v) / rate;
+        slew_ns = (size_v - linear_v) / rate;
         if (dt < slew_ns)
-            return from_v + (step_v > 0.0 ? rate : -rate) * dt;
-        return to_v - (step_v > 0.0 ? linear_v : -linear_v) * $exp(-(dt - slew_ns) / TAU_NS);
+            return from_v + sign * rate * dt;
+        return to_v - sign * linear_v * $exp(-(dt - slew_ns) / TAU_NS);
     endfunction
 
     // Line voltage at time t

@@ -149,6 +149,11 @@ def stimulus(frames):
     return "\n".join(lines)
 
 
+def timelines(plan, cuts):
+    """Timeline of each run that a plan is cut into, by run name."""
+    return {name: build_timeline(plan[first:last], TRACK_NS, first) for name, (first, last) in cuts.items()}
+
+
 def write_deck(folder, name, frames, stop_ns):
     """Deck of one transistor run of the pair on its line."""
     header = os.environ["SIGNOFF_HEADER"]
@@ -412,7 +417,16 @@ def replay_events(frames):
     return events
 
 
-def run_model(folder, fit_dir, frames, probes, name):
+def compile_bench(folder, sources, name):
+    """Icarus build of the model with a bench, taking the fit in the run folder first."""
+    vvp = folder / f"{name}.vvp"
+    run_checked(["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(vvp),
+                 str(ROOT / "model/spemux_model.sv"), *[str(ROOT / source) for source in sources]],
+                f"iverilog {name}")
+    return vvp
+
+
+def run_model(folder, vvp, frames, probes, name):
     """Line of the model at the probe times, for the timeline of a transistor run."""
     events_path = folder / f"{name}_events.txt"
     probes_path = folder / f"{name}_probes.txt"
@@ -421,9 +435,6 @@ def run_model(folder, fit_dir, frames, probes, name):
         for t, sample, read, inputs in replay_events(frames):
             f.write(f"{t:.4f} {sample} {read:02x} " + " ".join(f"{v:.6f}" for v in inputs) + "\n")
     probes_path.write_text("".join(f"{t:.4f}\n" for t in probes))
-    vvp = folder / "replay.vvp"
-    run_checked(["iverilog", "-g2012", "-I", str(fit_dir), "-I", str(ROOT / "model"), "-o", str(vvp),
-                 str(ROOT / "model/spemux_model.sv"), str(ROOT / "model/spemux_replay_tb.sv")], "iverilog replay")
     run_checked(["vvp", "-n", str(vvp), f"+events={events_path}", f"+probes={probes_path}",
                  f"+out={out_path}"], "vvp replay")
     line = np.loadtxt(out_path, ndmin=2)
@@ -447,10 +458,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # Transistor runs, each plan cut into runs that go side by side
-    runs = {}
-    for plan, cuts in ((FIT_PLAN, FIT_RUNS), (JUDGED_PLAN, JUDGED_RUNS)):
-        for name, (first, last) in cuts.items():
-            runs[name] = build_timeline(plan[first:last], TRACK_NS, first)
+    runs = {**timelines(FIT_PLAN, FIT_RUNS), **timelines(JUDGED_PLAN, JUDGED_RUNS)}
     judged_levels = {slot.level for name in JUDGED_RUNS for slot in runs[name][1]}
     if sorted(judged_levels) != JUDGED_LEVELS:
         raise BenchError("the judged runs do not read each of the nine levels")
@@ -473,28 +481,26 @@ def main():
 
     # Judge it against the other runs
     print("model: judging the model against the judged runs", flush=True)
+    replay = compile_bench(folder, ["model/spemux_replay_tb.sv"], "replay")
     differences = []
     for name in JUDGED_RUNS:
         frames, slots, stop = runs[name]
         time_ns, wave = read_wave(data[name])
         probes = [slot.start_ns + SLOT_NS - 0.5 for slot in slots]
         transistors = np.array([at(time_ns, wave["out"], t) for t in probes])
-        model = run_model(folder, folder, frames, probes, f"{name}_slots")
+        model = run_model(folder, replay, frames, probes, f"{name}_slots")
         for slot, t_v, m_v in zip(slots, transistors, model):
             differences.append(m_v - t_v)
             print(f"model: cell {slot.cell} at {slot.level:.2f} V, partner {slot.partner:.2f} V: "
                   f"transistors {t_v:.6f} V, model {m_v:.6f} V, difference {1e3 * (m_v - t_v):+.3f} mV")
 
         # Model line through the whole run, for the datasheet's settling plot
-        run_model(folder, folder, frames, list(np.arange(1.0, stop, 0.5)), f"{name}_trace")
+        run_model(folder, replay, frames, list(np.arange(1.0, stop, 0.5)), f"{name}_trace")
 
     # Long record of sines through the sequencer and the fitted model
     print(f"model: record of {RECORD_FRAMES} frames with a coherent sine on every channel", flush=True)
-    vvp = folder / "record.vvp"
+    vvp = compile_bench(folder, ["rtl/spemux_sequencer.sv", "model/spemux_record_tb.sv"], "record")
     record = folder / "record.dat"
-    run_checked(["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(vvp),
-                 str(ROOT / "model/spemux_model.sv"), str(ROOT / "rtl/spemux_sequencer.sv"),
-                 str(ROOT / "model/spemux_record_tb.sv")], "iverilog record")
     run_checked(["vvp", "-n", str(vvp), f"+record={record}", f"+frames={RECORD_FRAMES}"], "vvp record")
     run_checked([sys.executable, str(ROOT / "scripts/spectrum.py"), str(record)], "spectrum")
 

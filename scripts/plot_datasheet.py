@@ -20,8 +20,7 @@ SIZE = (6.4, 3.6)
 
 def judged_runs(run):
     """Slots, transistor waveform and the model's values of each judged run."""
-    for name, (first, last) in model_bench.JUDGED_RUNS.items():
-        _, slots, _ = model_bench.build_timeline(model_bench.JUDGED_PLAN[first:last], model_bench.TRACK_NS, first)
+    for name, (_, slots, _) in model_bench.timelines(model_bench.JUDGED_PLAN, model_bench.JUDGED_RUNS).items():
         time_ns, wave = model_bench.read_wave(run / f"{name}.dat")
         values = np.loadtxt(run / f"{name}_slots_line.txt", ndmin=2)[:, 1]
         trace = np.loadtxt(run / f"{name}_trace_line.txt", ndmin=2)
@@ -96,7 +95,7 @@ def plot_spectrum(run, png, channel):
     samples = record[:, channel]
     sfdr, carrier, spur = spectrum.sfdr_db(samples)
     print(f"plot: spectrum of channel {channel}, SFDR {sfdr:.1f} dB")
-    values = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    values = spectrum.power_spectrum(samples)
     values /= values[carrier]
     frequency_khz = np.arange(len(values)) / (len(samples) * period) / 1e3
     fig, axis = plt.subplots(figsize=SIZE)
