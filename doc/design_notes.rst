@@ -90,7 +90,7 @@ Droop through the neighbour's summing net
 Model
 -----
 
-The model bench simulates the extracted pair, so the figures in these notes are extracted, at typical.
+The figures in these notes come from trial runs of the model bench's decks on the extracted pair at typical, made while the bench was written with the timings each note names. CI runs only the bench as it stands.
 
 Droop from a second read of the same cell
    The first fit run read both cells of its last frame a second time, 1.6 us after their first reads, and took the droop from the difference. The second read of a cell at 0.95 V came out 1.7 mV lower than the first, and one at 0.15 V 0.6 mV higher, because A and D inject charge onto the floating plates when a read ends. The fit run now reads the mid-range frame twice as two frames, once 500 ns and once 2.1 us into the hold, and the droop is the difference of the two first reads.
