@@ -43,6 +43,6 @@ Each bench was run with `signoff sim CONFIG BENCH --corner CORNER`, one ngspice 
      - synthesis, placement, clock tree, routing and two timing sessions of the sequencer, on two cores
      - about 76 s
 
-In the clean-clone run of `.ci/run` on 8 cores, with eight simulations at a time, the feedthrough runs took 20.3 to 20.5 minutes, the frame runs 7.5 to 8.7 minutes, the droop run 140 s and the transfer runs 38 to 59 s. The whole of `.ci/run` took 22.6 minutes, and 22.2 minutes in a second clean-clone run after the loop bench's operating point was mended, which gave the same figures. With the model, logic and flow benches and their two planted faults added, it took 24.5 minutes, of which 22 minutes were the core's rows and 1.6 minutes its three faults.
+In the clean-clone run of `.ci/run` on 8 cores, with eight simulations at a time, the feedthrough runs took 20.3 to 20.5 minutes, the frame runs 7.5 to 8.7 minutes, the droop run 140 s and the transfer runs 38 to 59 s. The whole of `.ci/run` took 22.6 minutes, and 22.2 minutes in a second clean-clone run after the loop bench's operating point was mended, which gave the same figures. With the model, logic and flow benches and their two planted faults added, it took 24.5 minutes, of which 22 minutes were the core's rows and 1.6 minutes its three faults, and 22.9 minutes in a second clean-clone run that gave the same figures.
 
 The extracted pair holds about 560 wiring capacitors, and the frame and feedthrough benches need about 2.5 times the CPU time per time point that the schematic did, with the same number of points. The feedthrough bench is the longest run of CI, so its first HOLD comes at 613 ns and the frames are 3.2 us apart, the shortest spacing the pins allow. Both step directions and every corner are kept.

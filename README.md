@@ -41,7 +41,7 @@ Every figure below comes from a run of `make check` in a clean clone (the whole 
 | setup and hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.71 and 0.12 ns | | | flow | routed |
 | routing and antenna violations | 0 | 0 | | | flow | routed |
 
-The last clean-clone run, with the model, logic and flow benches in place, gave every figure of the table again, the model, logic and flow rows included, and `make check` took 24.5 minutes on 8 cores. The line preset lasted 42.7 ns at tt, 50.7 ns at slow and 38.3 ns at fast in the same frame runs, and the idle follower's margin was 91 to 97 degrees. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures. The droop row has the least margin. Its bench compares cell 0 of two identical pairs, one read first and one 1.6 us later, and the extracted pair droops about four times as much as the schematic did (0.13 mV).
+The last clean-clone run, with the model, logic and flow benches in place, gave every figure of the table again, the model, logic and flow rows included, and `make check` took 24.5 minutes on 8 cores. A second clean-clone run after the model bench's replay was built once per run gave the same values.csv in 22.9 minutes. The line preset lasted 42.7 ns at tt, 50.7 ns at slow and 38.3 ns at fast in the same frame runs, and the idle follower's margin was 91 to 97 degrees. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures. The droop row has the least margin. Its bench compares cell 0 of two identical pairs, one read first and one 1.6 us later, and the extracted pair droops about four times as much as the schematic did (0.13 mV).
 
 ![One frame at typical](doc/frame_tt.png)
 
