@@ -146,3 +146,73 @@ Review of the first cut
      - low
      - The datasheet states that OUT is valid only in slots and is undriven between frames.
      - datasheet, section Operation.
+
+Review of the drawn pair, the model and the flow
+------------------------------------------------
+
+The landed design was run again in a clean clone, read as netlists, layout and fitted model figures, and the new parts of the plan (slot-ahead bias and the whole drawn core) were then read by one more reviewer. R30 belongs to the whole-core step, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The two summing buses of a drawn pair ran side by side across the capacitor row, 8.2 fF apart. The cell read first carried 1.7 mV per volt of its partner's level (55 dB SFDR in the model's record), more than the 1 mV to which a slot settles.
+     - high
+     - The pair is redrawn with a grounded shield between and beside the summing buses, and S1's NMOS is narrowed from 10 um to 7 um so that less charge lands on the floating plates.
+     - own rows crosstalk (model bench, crosstalk_mv_per_v, 0.2 mV/V at most) and sfdr_min (74 dB at least) at typical; the trial extraction of two tiles side by side in the design notes.
+   * - R23
+     - The droop row held with 1.4 % margin at fast (0.493 of 0.5 mV), and that figure was the neighbour's drift through the same 8.2 fF.
+     - high
+     - Same fix as R22.
+     - own row droop_half (0.25 mV at most at fast); the crossings run.
+   * - R24
+     - Held noise missed its stretch row at every corner (216, 198, 249 uV), with no recorded attempt. The 0.7 pF compensation, an excess factor near 2 from the weak-inversion mirror load and 68 uV from the nulling resistor set it.
+     - medium (stretch)
+     - A 3.1 pF Miller capacitor, the first stage's transconductance raised with a wider and shorter input pair, and a shorter nulling resistor, paid for by slot-ahead bias. The attempts are recorded in the design notes.
+     - noise bench at every corner, printing each contributor (stretch row held_noise).
+   * - R25
+     - The 10 MS/s stretch row missed by two orders (111 mV at 75 ns). The slot's timeline at 5 MS/s could not fit 75 ns.
+     - medium (stretch)
+     - Slot-ahead bias: a cell runs at full current only in its own slot and the one before, the others idle, so the preset, the slew and the crossover all speed up within the power row.
+     - frame at 5 MHz at typical (stretch row settling_10msps) and, as own rows, at slow and fast; own row power_10msps; settle_time_ns at every frame run.
+   * - R26
+     - The transfer, offset and droop benches drove flip a fixed 40 ns after read, while spemux_flipdelay gives a preset that depends on the corner.
+     - medium
+     - The cell benches take the cell's bias from spemux_bias with its boost driven as the sequencer drives it, and flip through spemux_flipdelay fed from that bias (bench include spemux_cell_bias).
+     - transfer, offset and droop benches.
+   * - R27
+     - The read enables are CLK gated, and the flow timed no clock-gating check on them, nor the end-of-frame clear arcs.
+     - medium
+     - The flow's timing script adds setup and hold checks at each read gate and enables the clear arcs, adds both to the reported slack and prints them as figures of their own.
+     - flow bench (setup_slack_ns and hold_slack_ns include gating_* and clear_*).
+   * - R28
+     - A strong-inversion mirror load puts the first stage's output 0.2 to 0.4 V from the output device's gate, 6 to 11 mV of systematic offset at ss, -20 C, 1.08 V, which costs the offset yield.
+     - high
+     - No strong-inversion load. The load's source-gate voltage is matched to the output device's at full current.
+     - offset bench at slow; loop bench printing systematic_offset_mv.
+   * - R29
+     - The feedthrough deck took 18 to 20 minutes, the longest run of CI, and the core's extraction and the 10 MS/s rows add more.
+     - medium
+     - The feedthrough bench runs its three frames as three decks side by side. The core's part belongs to the whole-core step.
+     - CI wall time in the CPU-time notes.
+   * - R30
+     - The droop bench holds pairs, so giving the core a layout would leave the coupling between pairs out of the droop row.
+     - medium
+     - Two extracted cores with their enables driven directly, reading the same boundary cell once each. This is part of the whole-core step and is not built yet.
+     - droop bench on two extracted cores (not built yet).
+   * - R31
+     - At 10 MS/s cell 0, with no earlier slot, would start its bias at its own slot, and the pair's transconductance rises less than the current.
+     - low
+     - Each cell's boost rises with the flop that is set one slot ahead of its slot. Cell 0's comes from the flop that starts slot 0, half a period before it. The input pair is wide and short, sized at its real inversion level.
+     - logic bench checking every boost edge at 2.5 and 5 MHz; frame at 5 MHz printing the preset and settle_time_ns of each slot.
+   * - R32
+     - With equal NMOS and PMOS widths, S1's resistance peaks near 0.65 to 0.7 V, so the tracking lag differs between channels by about 6 ns.
+     - low
+     - S1 is sized at its worst level over 0.15 to 0.95 V, 7 um NMOS and 14 um PMOS.
+     - transfer bench, printing the tracking lag at each level including 0.7 V.
