@@ -35,45 +35,9 @@ done
 # Time one corner at a time
 # Each corner's Liberty is loaded alone with the committed SDC and the flow's
 # own extraction of the routed block (6_final.spef), which has one nominal RC
-# set for every corner.
-cat > "$run_dir/timing.tcl" <<'EOF'
-read_liberty $::env(TIMING_LIB)
-read_db $::env(TIMING_RESULTS)/6_final.odb
-read_sdc $::env(TIMING_SDC)
-read_spef $::env(TIMING_RESULTS)/6_final.spef
-set_propagated_clock [all_clocks]
-
-# Refuse an incomplete constraint set
-if {![check_setup -verbose]} { error "check_setup found unconstrained or unclocked points" }
-
-# Report the worst paths
-report_checks -path_delay min_max -group_path_count 5 -format full_clock_expanded \
-    > $::env(TIMING_REPORT)
-set setup [worst_slack -max]
-set hold [worst_slack -min]
-if {abs($setup) > 1e6 || abs($hold) > 1e6} { error "no constrained path was found" }
-puts [format "timing: setup %.4f" $setup]
-puts [format "timing: hold %.4f" $hold]
-
-# Note slew, capacitance and fanout beyond their limits
-set electrical $::env(TIMING_REPORT).electrical
-report_check_types -max_slew -max_capacitance -max_fanout -violators > $electrical
-set file [open $electrical]
-puts "timing: electrical violations [regexp -all {VIOLATED} [read $file]]"
-close $file
-
-# Count the cells, leaving out fill
-set count 0
-foreach inst [[ord::get_db_block] getInsts] {
-    set master [$inst getMaster]
-    if {[$master getType] eq "CORE_SPACER" || [string match {sg13g2_fill_*} [$master getName]]} continue
-    incr count
-}
-puts "timing: cells $count"
-EOF
-
-setup=""
-hold=""
+# set for every corner. The worst of each figure over the corners is kept.
+declare -A worst
+figures=(setup hold gating_setup gating_hold clear_setup clear_hold)
 for corner in slow fast; do
     case $corner in
         slow) lib=sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -82,7 +46,7 @@ for corner in slow fast; do
     echo "flow: timing the $corner corner"
     output=$(TIMING_LIB=$FLOW_HOME/platforms/ihp-sg13g2/lib/$lib TIMING_RESULTS=$results \
         TIMING_SDC=$root/flow/spemux_sequencer.sdc TIMING_REPORT=$run_dir/timing_$corner.rpt \
-        openroad -exit -no_init -no_splash -threads 2 "$run_dir/timing.tcl" 2>&1 \
+        openroad -exit -no_init -no_splash -threads 2 "$root/flow/timing.tcl" 2>&1 \
         | tee "$run_dir/timing_$corner.log") || {
         echo "flow: timing at the $corner corner failed, see $run_dir/timing_$corner.log" >&2
         exit 1
@@ -91,17 +55,18 @@ for corner in slow fast; do
         echo "flow: the SDC names an object that the routed block lacks, see $run_dir/timing_$corner.log" >&2
         exit 1
     fi
-    corner_setup=$(sed -n 's/^timing: setup //p' <<< "$output")
-    corner_hold=$(sed -n 's/^timing: hold //p' <<< "$output")
     cells=$(sed -n 's/^timing: cells //p' <<< "$output")
-    [[ -n $corner_setup && -n $corner_hold && -n $cells ]] || {
-        echo "flow: no slack or cell count in $run_dir/timing_$corner.log" >&2
-        exit 1
-    }
+    [[ -n $cells ]] || { echo "flow: no cell count in $run_dir/timing_$corner.log" >&2; exit 1; }
     grep '^timing: electrical' <<< "$output" | sed "s/^timing:/flow: $corner,/"
-    echo "flow: $corner setup slack $corner_setup ns, hold slack $corner_hold ns"
-    setup=$(awk -v a="$corner_setup" -v b="${setup:-$corner_setup}" 'BEGIN { print (a < b) ? a : b }')
-    hold=$(awk -v a="$corner_hold" -v b="${hold:-$corner_hold}" 'BEGIN { print (a < b) ? a : b }')
+    for name in "${figures[@]}"; do
+        value=$(sed -n "s/^timing: $name //p" <<< "$output")
+        [[ $value =~ ^-?[0-9]+\.[0-9]+$ ]] || {
+            echo "flow: no $name slack in $run_dir/timing_$corner.log" >&2
+            exit 1
+        }
+        echo "flow: $corner $name slack $value ns"
+        worst[$name]=$(awk -v a="$value" -v b="${worst[$name]:-$value}" 'BEGIN { print (a < b) ? a : b }')
+    done
 done
 
 # Read routing and antenna violations from the flow's reports
@@ -120,9 +85,14 @@ if (( listed > drc )); then drc=$listed; fi
 echo "flow: $drc routing and $antenna antenna violations"
 
 # Print the figures
-# The cell count leaves out fill only. Clock tree, port and hold buffers and
-# the tie cell are counted, and the kit has no tap cells.
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
+# Setup and hold include the gating and clear checks, which are also printed
+# on their own. The cell count leaves out fill only. Clock tree, port and
+# hold buffers and the tie cell are counted, and the kit has no tap cells.
+echo "setup_slack_ns = ${worst[setup]}"
+echo "hold_slack_ns = ${worst[hold]}"
+echo "gating_setup_slack_ns = ${worst[gating_setup]}"
+echo "gating_hold_slack_ns = ${worst[gating_hold]}"
+echo "clear_setup_slack_ns = ${worst[clear_setup]}"
+echo "clear_hold_slack_ns = ${worst[clear_hold]}"
 echo "violations = $(( drc + antenna ))"
 echo "cells = $cells"

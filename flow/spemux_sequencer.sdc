@@ -37,21 +37,46 @@ set_max_fanout 8 [current_design]
 set_input_delay -clock clk -max 1.0 [get_ports reset]
 set_input_delay -clock clk -min 0.0 [get_ports reset]
 
-# Read enables
+# Read and boost enables
 # An output delay of half a period less the edge budget holds every enable
 # to the budget after whichever CLK edge launched it.
-set read_ports [get_ports {read[*] first}]
-set_output_delay -clock clk -max [expr {$half_period - $edge_budget}] $read_ports
-set_output_delay -clock clk -min 0.0 $read_ports
-set_output_delay -clock clk -clock_fall -add_delay -max [expr {$half_period - $edge_budget}] $read_ports
-set_output_delay -clock clk -clock_fall -add_delay -min 0.0 $read_ports
+set slot_ports [get_ports {read[*] boost[*] first}]
+set_output_delay -clock clk -max [expr {$half_period - $edge_budget}] $slot_ports
+set_output_delay -clock clk -min 0.0 $slot_ports
+set_output_delay -clock clk -clock_fall -add_delay -max [expr {$half_period - $edge_budget}] $slot_ports
+set_output_delay -clock clk -clock_fall -add_delay -min 0.0 $slot_ports
 
 # Sample and busy
-# Both follow HOLD through held. Their return at the end of the frame passes
-# held's clear arc, which the timer leaves out.
-set hold_ports [get_ports {sample busy}]
-set_output_delay -clock hold -max [expr {$hold_period - $edge_budget}] $hold_ports
-set_output_delay -clock hold -min 0.0 $hold_ports
+# HOLD lowers sample and raises busy through held, within the edge budget.
+set sample_port [get_ports sample]
+set busy_port [get_ports busy]
+set_output_delay -clock hold -fall -max [expr {$hold_period - $edge_budget}] $sample_port
+set_output_delay -clock hold -fall -min 0.0 $sample_port
+set_output_delay -clock hold -rise -max [expr {$hold_period - $edge_budget}] $busy_port
+set_output_delay -clock hold -rise -min 0.0 $busy_port
+
+# The CLK edge that ends slot 7 returns both through frame_clear and held's
+# clear arc, which the timer follows only when preset and clear arcs are
+# enabled, as the flow's timing script does. The return is held to the
+# crossing bound, not the edge budget, because it passes the frame clear
+# and the cells then track for at least 400 ns before the next HOLD edge.
+foreach {edge port} [list -rise $sample_port -fall $busy_port] {
+    set_output_delay -clock clk $edge -add_delay -max [expr {$half_period - $crossing_bound}] $port
+    set_output_delay -clock clk $edge -add_delay -min 0.0 $port
+    set_output_delay -clock clk -clock_fall $edge -add_delay -max [expr {$half_period - $crossing_bound}] $port
+    set_output_delay -clock clk -clock_fall $edge -add_delay -min 0.0 $port
+}
+
+# A HOLD edge never raises sample or lowers busy
+set_false_path -from [get_clocks hold] -rise_to $sample_port
+set_false_path -from [get_clocks hold] -fall_to $busy_port
+
+# done_fall only releases the frame clear. It falls half a period after
+# done_rise, so it never asserts the clear, and no path from it through
+# held's clear arc reaches sample or busy.
+set done_fall_flop [get_cells done_fall*]
+if {![llength $done_fall_flop]} { error "the netlist has lost done_fall" }
+set_false_path -from $done_fall_flop -to [list $sample_port $busy_port]
 
 # Find the ends of the crossings
 set held_flop [all_registers -clock hold]

@@ -22,6 +22,7 @@ module spemux_record_tb;
     logic [7:0] read;
     logic       busy;
     logic       first;
+    logic [7:0] boost;
     real        out;
     logic       driven;
 
@@ -40,7 +41,8 @@ module spemux_record_tb;
         .sample (sample),
         .read   (read),
         .busy   (busy),
-        .first  (first)
+        .first  (first),
+        .boost  (boost)
     );
 
     spemux_model model (

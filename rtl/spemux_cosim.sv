@@ -3,10 +3,11 @@
 `timescale 1ns / 1ps
 
 // The d_cosim instance lists the bits from the most significant down:
-// inputs [reset hold clk] and outputs [first busy sample read7 ... read0].
+// inputs [reset hold clk] and outputs
+// [boost7 ... boost0 first busy sample read7 ... read0].
 module spemux_cosim (
     input  logic [2:0]  inputs,   // {reset, hold, clk}
-    output logic [10:0] outputs   // {first, busy, sample, read[7:0]}
+    output logic [18:0] outputs   // {boost[7:0], first, busy, sample, read[7:0]}
 );
 
     spemux_sequencer sequencer (
@@ -16,7 +17,8 @@ module spemux_cosim (
         .sample (outputs[8]),
         .read   (outputs[7:0]),
         .busy   (outputs[9]),
-        .first  (outputs[10])
+        .first  (outputs[10]),
+        .boost  (outputs[18:11])
     );
 
 endmodule

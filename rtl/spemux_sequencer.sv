@@ -9,7 +9,8 @@ module spemux_sequencer (
     output logic       sample,
     output logic [7:0] read,
     output logic       busy,
-    output logic       first
+    output logic       first,
+    output logic [7:0] boost
 );
 
     logic       held;
@@ -76,6 +77,13 @@ module spemux_sequencer (
                    ~clk & odd_slot[2], clk & even_slot[2],
                    ~clk & odd_slot[1], clk & even_slot[1],
                    ~clk & odd_slot[0], clk & even_slot[0]};
+
+    // Raise each cell to full current one slot ahead
+    // Every slot flop is set one slot before its own slot and cleared as
+    // that slot ends, so the flops themselves are the enables and at most
+    // two of them are high at once.
+    assign boost = {odd_slot[3], even_slot[3], odd_slot[2], even_slot[2],
+                    odd_slot[1], even_slot[1], odd_slot[0], even_slot[0]};
 
     assign sample = ~held;
     assign busy   = held;

@@ -2,9 +2,10 @@
 
 `timescale 1ns / 1ps
 
-module spemux_logic_tb;
+module spemux_logic_tb #(
+    parameter real PERIOD = 400.0
+);
 
-    localparam real PERIOD     = 400.0;
     localparam real SLOT       = PERIOD / 2;
     localparam real SPACING    = 8 * PERIOD;
     localparam real HELD_NS    = 7 * PERIOD;
@@ -21,6 +22,7 @@ module spemux_logic_tb;
     logic [7:0] read;
     logic       busy;
     logic       first;
+    logic [7:0] boost;
     real        level [8];
     real        out;
     logic       driven;
@@ -32,7 +34,8 @@ module spemux_logic_tb;
         .sample (sample),
         .read   (read),
         .busy   (busy),
-        .first  (first)
+        .first  (first),
+        .boost  (boost)
     );
 
     spemux_model model (
@@ -53,6 +56,7 @@ module spemux_logic_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     int  failures        = 0;
+    int  spread_failures = 0;
     int  unknown_outputs = 0;
     int  checks          = 0;
     bit  reset_applied   = 1'b0;
@@ -179,17 +183,25 @@ module spemux_logic_tb;
                  $realtime, 1e3 * tolerance_v, 1e3 * offset_v, 1e3 * pedestal_v, 1e3 * crosstalk_v,
                  1e3 * settle_v, 1e3 * droop_v, HELD_NS / 1e3, 1e3 * MARGIN_V);
         $display("[%t] closest channels %0.1f mV apart at any instant", $realtime, 1e3 * spacing_v);
-        check(tolerance_v < spacing_v / 10, "the tolerance cannot tell the channels apart");
+
+        // Count the spread check apart
+        // The bench script adds it to the failures. It is printed on its own
+        // because it judges the model's fit, not the sequencer.
+        checks++;
+        if (tolerance_v >= spacing_v / 10) begin
+            spread_failures++;
+            $display("[%t] FAIL: the tolerance cannot tell the channels apart", $realtime);
+        end
     endtask
 
     // Check every output for unknowns
-    always @(sample or read or busy or first or driven)
+    always @(sample or read or busy or first or boost or driven)
         if (reset_applied) begin
             checks++;
-            if ((^{sample, read, busy, first, driven}) === 1'bx) begin
+            if ((^{sample, read, busy, first, boost, driven}) === 1'bx) begin
                 unknown_outputs++;
-                $display("[%t] FAIL: unknown output (sample %b read %b busy %b first %b driven %b)",
-                         $realtime, sample, read, busy, first, driven);
+                $display("[%t] FAIL: unknown output (sample %b read %b busy %b first %b boost %b driven %b)",
+                         $realtime, sample, read, busy, first, boost, driven);
             end
         end
 
@@ -200,18 +212,88 @@ module spemux_logic_tb;
     logic [7:0] previous_read = 8'b0;
     int         slots_opened  = 0;
     logic [7:0] opened        = 8'b0;
+    realtime    read_fall_time [8];
+    realtime    boost_rise_time [8];
+    realtime    boost_fall_time [8];
 
     always @(read) begin
         if (reset_applied)
-            for (int k = 0; k < 8; k++)
+            for (int k = 0; k < 8; k++) begin
                 if (read[k] === 1'b1 && previous_read[k] !== 1'b1) begin
                     slots_opened++;
                     check(!opened[k], $sformatf("read(%0d) opened twice in one frame", k));
                     check(busy === 1'b1, $sformatf("read(%0d) opened outside BUSY", k));
+                    check(boost[k] === 1'b1 && $realtime - boost_rise_time[k] == SLOT,
+                          $sformatf("read(%0d) opened without boost(%0d) raised one slot ahead", k, k));
                     opened[k] = 1'b1;
                 end
+                if (read[k] !== 1'b1 && previous_read[k] === 1'b1)
+                    read_fall_time[k] = $realtime;
+            end
         previous_read = read;
     end
+
+    // Watch the full-current enables at every step
+    // Each enable comes from a slot flop, and the flops of one edge change
+    // together, so a third enable is never high even for zero time.
+    logic [7:0] previous_boost = 8'b0;
+    int         boosts_raised  = 0;
+    logic [7:0] boosted        = 8'b0;
+
+    always @(boost) begin
+        if (reset_applied) begin
+            check($countones(boost) <= 2, $sformatf("boost enables %b high together", boost));
+            for (int k = 0; k < 8; k++) begin
+                if (boost[k] === 1'b1 && previous_boost[k] !== 1'b1) begin
+                    boosts_raised++;
+                    check(!boosted[k], $sformatf("boost(%0d) rose twice in one frame", k));
+                    check(busy === 1'b1, $sformatf("boost(%0d) rose outside BUSY", k));
+                    check(k == 0 || boost[k - 1] === 1'b1,
+                          $sformatf("boost(%0d) rose without boost(%0d)", k, k - 1));
+                    boost_rise_time[k] = $realtime;
+                    boosted[k] = 1'b1;
+                end
+                if (boost[k] !== 1'b1 && previous_boost[k] === 1'b1)
+                    boost_fall_time[k] = $realtime;
+            end
+        end
+        previous_boost = boost;
+    end
+
+    // Relate the settled enables to the slots
+    // boost(k) must rise with the flop that is set one slot before read(k)
+    // opens, which for k above 0 is the edge that opens slot k-1, and must
+    // fall with read(k). The two vectors change in separate steps of one
+    // edge, so these checks wait 1 ps for both.
+    logic [7:0] settled_read  = 8'b0;
+    logic [7:0] settled_boost = 8'b0;
+
+    always @(read or boost or sample)
+        if (reset_applied) begin
+            #0.001;
+            check((read & ~boost) === 8'b0, $sformatf("read %b with boost %b reads a cell at idle current", read, boost));
+            check(!(sample === 1'b1 && boost !== 8'b0), "a boost enable is high while the cells track");
+            check($countones(boost) < 2 || (boost & (boost >> 1)) != 8'b0,
+                  $sformatf("boost enables %b of cells that are not neighbours", boost));
+            for (int k = 0; k < 8; k++) begin
+                if (settled_boost[k] !== 1'b1 && boost[k] === 1'b1) begin
+                    check(k % 2 == 0 ? clk === 1'b0 : clk === 1'b1,
+                          $sformatf("boost(%0d) rose on the wrong CLK edge", k));
+                    if (k == 0)
+                        check(read === 8'b0, "boost(0) rose inside a slot");
+                    else
+                        check(read[k - 1] === 1'b1 && settled_read[k - 1] !== 1'b1,
+                              $sformatf("boost(%0d) did not rise as slot %0d opened", k, k - 1));
+                end
+                if (settled_read[k] === 1'b1 && read[k] !== 1'b1)
+                    check(boost[k] === 1'b0, $sformatf("boost(%0d) stayed high after slot %0d", k, k));
+                if (settled_boost[k] === 1'b1 && boost[k] !== 1'b1 && reset !== 1'b1)
+                    check(read[k] !== 1'b1 && read_fall_time[k] == boost_fall_time[k],
+                          $sformatf("boost(%0d) fell outside the end of slot %0d", k, k));
+            end
+            settled_read  = read;
+            settled_boost = boost;
+        end
 
     // Check the settled enables
     // Zero-time overlaps between CLK and its inverse are left out here,
@@ -295,6 +377,8 @@ module spemux_logic_tb;
     always @(posedge busy) begin
         slots_opened     = 0;
         opened           = 8'b0;
+        boosts_raised    = 0;
+        boosted          = 8'b0;
         delivered_before = frames_delivered;
     end
 
@@ -310,6 +394,8 @@ module spemux_logic_tb;
             end else begin
                 frames_ended++;
                 check(slots_opened == 8, $sformatf("a frame opened %0d slots", slots_opened));
+                check(boosts_raised == 8 && boosted == 8'hff,
+                      $sformatf("a frame raised %0d boost enables (%b)", boosts_raised, boosted));
                 check(frames_delivered - delivered_before == 1,
                       $sformatf("a frame delivered %0d times", frames_delivered - delivered_before));
             end
@@ -321,6 +407,7 @@ module spemux_logic_tb;
         check(busy === 1'b0, $sformatf("busy high %s", where));
         check(read === 8'b0, $sformatf("read enable high %s", where));
         check(first === 1'b0, $sformatf("first high %s", where));
+        check(boost === 8'b0, $sformatf("boost enable high %s", where));
         check(driven === 1'b0, $sformatf("line driven %s", where));
         check(adc_slot < 0, $sformatf("ADC inside a frame %s", where));
     endtask
@@ -375,7 +462,7 @@ module spemux_logic_tb;
 
     initial begin
         $timeformat(-6, 3, " us", 10);
-        $display("[%t] spemux logic bench starts", $realtime);
+        $display("[%t] spemux logic bench starts, CLK period %0.1f ns", $realtime, PERIOD);
         derive_tolerance();
 
         // Apply reset
@@ -397,8 +484,8 @@ module spemux_logic_tb;
         begin_case("HOLD edges during a frame");
         fork
             pulse_hold(50.0);
-            #600.0 pulse_hold(100.0);
-            #1500.0 pulse_hold(100.0);
+            #(1.5 * PERIOD) pulse_hold(100.0);
+            #(3.75 * PERIOD) pulse_hold(100.0);
             #(SPACING);
         join
         end_case(1);
@@ -449,6 +536,7 @@ module spemux_logic_tb;
         $display("[%t] %0d checks, %0d frames, %0d conversions, worst error %0.4f mV against %0.4f mV",
                  $realtime, checks, frames_delivered, conversions, 1e3 * worst_error_v, 1e3 * tolerance_v);
         $display("logic_failures = %0d", failures);
+        $display("logic_spread_failures = %0d", spread_failures);
         $display("logic_unknown_outputs = %0d", unknown_outputs);
         $finish(0);
     end

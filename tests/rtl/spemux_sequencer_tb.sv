@@ -2,9 +2,11 @@
 
 `timescale 1ns / 1ps
 
-module spemux_sequencer_tb;
+module spemux_sequencer_tb #(
+    parameter real PERIOD = 400.0
+);
 
-    localparam real PERIOD  = 400.0;
+    localparam real SLOT    = PERIOD / 2;
     localparam real SPACING = 8 * PERIOD;
 
     logic       clk   = 1'b0;
@@ -14,6 +16,7 @@ module spemux_sequencer_tb;
     logic [7:0] read;
     logic       busy;
     logic       first;
+    logic [7:0] boost;
 
     spemux_sequencer dut (
         .clk    (clk),
@@ -22,7 +25,8 @@ module spemux_sequencer_tb;
         .sample (sample),
         .read   (read),
         .busy   (busy),
-        .first  (first)
+        .first  (first),
+        .boost  (boost)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -38,6 +42,8 @@ module spemux_sequencer_tb;
     int  frames_started   = 0;
     int  frames_completed = 0;
     int  next_slot        = 0;
+    int  next_boost       = 0;
+    logic [7:0] boosted   = 8'b0;
     real last_latency     = 0.0;
 
     real clk_edge_time    = -1.0;
@@ -45,9 +51,11 @@ module spemux_sequencer_tb;
     real sample_fall_time = -1.0;
     real read_rise_time [8];
     real read_fall_time [8];
+    real boost_rise_time [8];
 
     logic       previous_sample;
     logic [7:0] previous_read;
+    logic [7:0] previous_boost;
 
     // Record input edges
     always @(clk)          clk_edge_time  = $realtime;
@@ -68,17 +76,17 @@ module spemux_sequencer_tb;
         checks++;
         // Use a reduction here because Icarus 13 gives $isunknown of a
         // concatenation as 1 even when every bit is known.
-        if ((^{sample, busy, first, read}) === 1'bx) begin
+        if ((^{sample, busy, first, read, boost}) === 1'bx) begin
             unknown_outputs++;
-            $display("[%t] FAIL: unknown output at %s (sample %b busy %b first %b read %b)",
-                     $realtime, where, sample, busy, first, read);
+            $display("[%t] FAIL: unknown output at %s (sample %b busy %b first %b read %b boost %b)",
+                     $realtime, where, sample, busy, first, read, boost);
         end
     endtask
 
     // Check levels and edges after every output change
     // The check runs 1 ps after the change, once every process of that time
     // step has run, so the change time is compared with the recorded edges.
-    always @(sample or busy or first or read) begin
+    always @(sample or busy or first or read or boost) begin
         real change_time;
 
         change_time = $realtime;
@@ -90,10 +98,16 @@ module spemux_sequencer_tb;
             check(!(sample && read != 8'b0), "a read enable is high while sampling");
             check(first == read[0], "first differs from slot 0");
             check(busy == !sample, "busy differs from the hold state");
+            check($countones(boost) <= 2, $sformatf("boost enables %b high together", boost));
+            check($countones(boost) < 2 || (boost & (boost >> 1)) != 8'b0,
+                  $sformatf("boost enables %b of cells that are not neighbours", boost));
+            check((read & ~boost) == 8'b0, $sformatf("read %b with boost %b reads a cell at idle current", read, boost));
+            check(!(sample && boost != 8'b0), "a boost enable is high while sampling");
 
             // Count the sampling edge
             if (previous_sample && !sample) begin
                 samples_taken++;
+                boosted = 8'b0;
                 sample_fall_time = change_time;
                 check(change_time == hold_rise_time, "sample fell without a HOLD edge");
                 check(next_slot == 0, "sample fell during a frame");
@@ -103,6 +117,7 @@ module spemux_sequencer_tb;
             for (int i = 0; i < 8; i++)
                 if (previous_read[i] && !read[i]) begin
                     read_fall_time[i] = change_time;
+                    check(!boost[i], $sformatf("boost(%0d) stayed high after slot %0d", i, i));
                     if (!reset) begin
                         check(change_time == clk_edge_time, $sformatf("slot %0d ended off a CLK edge", i));
                         check(change_time - read_rise_time[i] == PERIOD / 2,
@@ -111,7 +126,9 @@ module spemux_sequencer_tb;
                     if (i == 7) begin
                         frames_completed++;
                         next_slot = 0;
+                        next_boost = 0;
                         check(sample, "cells stayed in hold after slot 7");
+                        check(boosted == 8'hff, $sformatf("boost enables %b rose in a full frame", boosted));
                     end
                 end
 
@@ -119,7 +136,10 @@ module spemux_sequencer_tb;
             if (!previous_sample && sample) begin
                 check(reset || read_fall_time[7] == change_time,
                       "sample rose before the end of slot 7");
-                if (reset) next_slot = 0;
+                if (reset) begin
+                    next_slot  = 0;
+                    next_boost = 0;
+                end
             end
 
             // Open starting slots
@@ -130,6 +150,8 @@ module spemux_sequencer_tb;
                     check(clk == (i % 2 == 0),
                           $sformatf("slot %0d started on the wrong CLK edge", i));
                     check(i == next_slot, $sformatf("slot %0d started where slot %0d was due", i, next_slot));
+                    check(boost[i] && change_time - boost_rise_time[i] == SLOT,
+                          $sformatf("slot %0d started without boost(%0d) raised one slot ahead", i, i));
                     if (i == 0) begin
                         frames_started++;
                         last_latency = change_time - sample_fall_time;
@@ -141,9 +163,35 @@ module spemux_sequencer_tb;
                     end
                     next_slot = i + 1;
                 end
+
+            // Raise full current one slot ahead
+            // boost(0) has no slot before it and rises with the falling edge
+            // that sets the first walking-one flop, half a period ahead.
+            for (int i = 0; i < 8; i++)
+                if (!previous_boost[i] && boost[i]) begin
+                    boost_rise_time[i] = change_time;
+                    check(change_time == clk_edge_time, $sformatf("boost(%0d) rose off a CLK edge", i));
+                    check(clk == (i % 2 == 1), $sformatf("boost(%0d) rose on the wrong CLK edge", i));
+                    check(i == next_boost, $sformatf("boost(%0d) rose where boost(%0d) was due", i, next_boost));
+                    check(!boosted[i], $sformatf("boost(%0d) rose twice in one frame", i));
+                    if (i == 0)
+                        check(!sample && read == 8'b0, "boost(0) rose outside a frame or inside a slot");
+                    else
+                        check(read[i - 1] && read_rise_time[i - 1] == change_time,
+                              $sformatf("boost(%0d) did not rise with slot %0d", i, i - 1));
+                    boosted[i] = 1'b1;
+                    next_boost = i + 1;
+                end
+
+            // Return to idle current as each slot ends
+            for (int i = 0; i < 8; i++)
+                if (previous_boost[i] && !boost[i] && !reset)
+                    check(!read[i] && read_fall_time[i] == change_time,
+                          $sformatf("boost(%0d) fell outside the end of slot %0d", i, i));
         end
         previous_sample = sample;
         previous_read   = read;
+        previous_boost  = boost;
     end
 
     // Check the idle state
@@ -153,6 +201,7 @@ module spemux_sequencer_tb;
         check(busy == 1'b0, $sformatf("busy high %s", where));
         check(read == 8'b0, $sformatf("read enable high %s", where));
         check(first == 1'b0, $sformatf("first high %s", where));
+        check(boost == 8'b0, $sformatf("boost enable high %s", where));
     endtask
 
     // Count samples and frames over one case
@@ -208,7 +257,7 @@ module spemux_sequencer_tb;
 
     initial begin
         $timeformat(-6, 3, " us", 10);
-        $display("[%t] spemux_sequencer test starts", $realtime);
+        $display("[%t] spemux_sequencer test starts, CLK period %0.1f ns", $realtime, PERIOD);
 
         // Apply reset
         #10.0 reset = 1'b1;
@@ -216,6 +265,7 @@ module spemux_sequencer_tb;
         reset_applied   = 1'b1;
         previous_sample = sample;
         previous_read   = read;
+        previous_boost  = boost;
         check_idle("in reset");
         #989.0 reset = 1'b0;
         #1.0;
@@ -231,8 +281,8 @@ module spemux_sequencer_tb;
         begin_case("HOLD edge during a frame");
         fork
             pulse_hold(50.0);
-            #600.0 pulse_hold(100.0);
-            #1500.0 pulse_hold(100.0);
+            #(1.5 * PERIOD) pulse_hold(100.0);
+            #(3.75 * PERIOD) pulse_hold(100.0);
             #(SPACING);
         join
         end_case(1, "HOLD edge during a frame");
