@@ -3,6 +3,9 @@ Spemux read loop phase margin
 .include ip/spemux_ota.sp
 .include ip/spemux_switch.sp
 .include ip/spemux_bias.sp
+.include ip/spemux_buffer.sp
+.include ip/spemux_flipdelay.sp
+.include bench/spemux_cell_bias.inc
 .include bench/spemux_line.inc
 .include bench/spemux_wires.inc
 .include bench/spemux_read_loop.inc
@@ -22,16 +25,19 @@ vprobe ampinn inn dc 0 ac 0
 iprobe 0 ampinn dc 0 ac 0
 
 .control
-save v(line) v(aout) v(inn) v(ampinn) i(vprobe) i(vampdd) i(vbias) @n.xota.xout.nsg13_lv_pmos[ids]
+save v(line) v(aout) v(inn) v(ampinn) v(vcm) i(vprobe) i(vampdd) i(vbias) @n.xota.xout.nsg13_lv_pmos[ids]
 set worst = 180
-set idle_margin = 0
+set idle_worst = 180
+set offset = none
 let vsupply = @vvdd[dc]
-foreach label 015 055 095 preset idle
+foreach label 015 055 095 preset idle ahead
 
-  * set the switches and the held level
+  * set the switches, the held level and the cell's current
   * Read closes A, C and D. The preset closes B and C, so the follower
-  * drives the line. Idle closes B alone. Both followers also close S1 and
-  * S2, as in track, because with A and D open the plates would float.
+  * drives the line. Idle closes B alone, at the idle current and then at
+  * full current as in the slot ahead of the cell's own. Both followers also
+  * close S1 and S2, as in track, because with A and D open the plates would
+  * float.
   set kind = read
   let level = 0.7
   strcmp same "$label" "preset"
@@ -48,6 +54,12 @@ foreach label 015 055 095 preset idle
     set kind = idle
     alter vgate_c dc = 0
     alter rline = 10k
+    alter vboost dc = 0
+  end
+  strcmp same "$label" "ahead"
+  if $same = 0
+    set kind = idle
+    alter vboost dc = $&vsupply
   end
   strcmp same "$kind" "read"
   if $same = 0
@@ -63,12 +75,17 @@ foreach label 015 055 095 preset idle
   let supply = 1e6*i(vampdd)
   let stage = 1e6*abs(@n.xota.xout.nsg13_lv_pmos[ids])
   let bias = 1e6*i(vbias)
+  let follower_mv = 1000*(v(aout) - v(vcm))
   set output = "$&output"
   set supply = "$&supply"
   set stage = "$&stage"
   set bias = "$&bias"
   if abs(output - level) > 0.01
-    echo "ERROR: amplifier output at $&output V for $kind at $&level V"
+    echo "ERROR: amplifier output at $&output V for $label at $&level V"
+  end
+  strcmp same "$label" "ahead"
+  if $same = 0
+    set offset = "$&follower_mv"
   end
 
   * voltage injection
@@ -88,10 +105,15 @@ foreach label 015 055 095 preset idle
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
-  meas ac crossover_{$label} when loop_db=0 fall=1
-  meas ac phase_{$label} find loop_phase at=crossover_{$label}
-  let margin = 180 + phase_{$label}
-  let crossover_mhz = crossover_{$label}/1e6
+  * A failed measure keeps its previous value, so clear it first.
+  let crossover = 0
+  meas ac crossover when loop_db=0 fall=1
+  if crossover <= 0
+    echo "ERROR: no loop crossover for $label"
+  end
+  meas ac phase find loop_phase at=crossover
+  let margin = 180 + phase
+  let crossover_mhz = crossover/1e6
   echo "margin_{$label}_deg = $&margin"
   echo "crossover_{$label}_mhz = $&crossover_mhz"
   echo "output_{$label}_v = $output"
@@ -99,10 +121,12 @@ foreach label 015 055 095 preset idle
   echo "supply_{$label}_ua = $supply"
   echo "bias_{$label}_ua = $bias"
 
-  * The idle follower drives no line, so it stands apart from the worst case.
+  * The idle followers drive no line, so they stand apart from the worst case.
   strcmp same "$kind" "idle"
   if $same = 0
-    set idle_margin = "$&margin"
+    if margin < $idle_worst
+      set idle_worst = "$&margin"
+    end
   else
     if margin < $worst
       set worst = "$&margin"
@@ -110,7 +134,8 @@ foreach label 015 055 095 preset idle
   end
 end
 echo "phase_margin_deg = $worst"
-echo "idle_margin_deg = $idle_margin"
+echo "idle_margin_deg = $idle_worst"
+echo "systematic_offset_mv = $offset"
 .endc
 
 .end

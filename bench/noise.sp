@@ -3,6 +3,9 @@ Spemux held noise estimate
 .include ip/spemux_ota.sp
 .include ip/spemux_switch.sp
 .include ip/spemux_bias.sp
+.include ip/spemux_buffer.sp
+.include ip/spemux_flipdelay.sp
+.include bench/spemux_cell_bias.inc
 .include bench/spemux_line.inc
 .include bench/spemux_wires.inc
 .include bench/spemux_read_loop.inc
@@ -56,8 +59,40 @@ foreach label 015 055 095
   noise v(line) vvcm dec 20 1k 1g 1
   let loop_uv = 1e6*onoise_total
   let nulling_uv = 1e6*"onoise_total_n.xota.xnull.nr1_body thermal noise"
-  if nulling_uv <= 0
-    echo "ERROR: the nulling resistor makes no noise"
+
+  * amplifier contributors
+  * ngspice prints a wrong device total for OSDI devices, so each device's
+  * noise is summed from its named sources.
+  let pair_uv = 0
+  let load_uv = 0
+  let stage_uv = 0
+  foreach device xinn xinp xsink
+    foreach part idid igig flicker igs igd rgate
+      let term = "onoise_total_n.xota.{$device}.nsg13_lv_nmos_{$part}"^2
+      strcmp same "$device" "xsink"
+      if $same = 0
+        let stage_uv = stage_uv + term
+      else
+        let pair_uv = pair_uv + term
+      end
+    end
+  end
+  foreach device xload xloadout xout
+    foreach part idid igig flicker igs igd rgate
+      let term = "onoise_total_n.xota.{$device}.nsg13_lv_pmos_{$part}"^2
+      strcmp same "$device" "xout"
+      if $same = 0
+        let stage_uv = stage_uv + term
+      else
+        let load_uv = load_uv + term
+      end
+    end
+  end
+  let pair_uv = 1e6*sqrt(pair_uv)
+  let load_uv = 1e6*sqrt(load_uv)
+  let stage_uv = 1e6*sqrt(stage_uv)
+  if nulling_uv <= 0 | pair_uv <= 0 | load_uv <= 0 | stage_uv <= 0
+    echo "ERROR: a contributor of the amplifier makes no noise"
   end
 
   * sampled kT/C of the summing plate
@@ -67,6 +102,9 @@ foreach label 015 055 095
   echo "feedback_factor_{$label} = $beta"
   echo "hold_{$label}_pf = $&hold_pf"
   echo "loop_noise_{$label}_uv = $&loop_uv"
+  echo "pair_noise_{$label}_uv = $&pair_uv"
+  echo "load_noise_{$label}_uv = $&load_uv"
+  echo "stage_noise_{$label}_uv = $&stage_uv"
   echo "nulling_noise_{$label}_uv = $&nulling_uv"
   echo "ktc_noise_{$label}_uv = $&ktc_uv"
   echo "held_noise_{$label}_uv = $&total_uv"

@@ -1,8 +1,11 @@
 Spemux offset of one cell
 
 .include ip/spemux_cell.sp
+.include ip/spemux_bias.sp
 .include ip/spemux_buffer.sp
 .include ip/spemux_delay.sp
+.include ip/spemux_flipdelay.sp
+.include bench/spemux_cell_bias.inc
 .include bench/spemux_line.inc
 .include bench/spemux_wires.inc
 
@@ -11,8 +14,6 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvcm vcmsrc vss 0.7
 rvcm vcmsrc vcm 100
-iibias vdd ibias 5u
-ribias vdd ibias 20meg
 
 * input
 vin insrc vss 0.55
@@ -21,24 +22,28 @@ rin insrc in 10k
 * control sources
 * The input tracks 450 ns, and the slot opens 100 ns after the sampling edge.
 * Read starts high with flip low, so the follower holds the line at VCM
-* through C and the operating point has no floating node.
+* through C and the operating point has no floating node. Boost rises one
+* slot ahead of read and falls with it, as the sequencer drives it.
 vsample samplesrc vss pwl(0 {vdd} 450n {vdd} 451n 0)
 vread readsrc vss pwl(0 {vdd} 10n {vdd} 11n 0 550n 0 551n {vdd} 750n {vdd} 751n 0)
-* flip follows read by the preset time of spemux_flipdelay
-vflip flipsrc vss pwl(0 0 590n 0 591n {vdd} 750n {vdd} 751n 0)
+vboost boostsrc vss pwl(0 0 350n 0 351n {vdd} 750n {vdd} 751n 0)
 rsample samplesrc sampledrv 500
 rread readsrc readdrv 500
-rflip flipsrc flipdrv 500
+rboost boostsrc boostdrv 500
 
 * control buffers and track delay
 xbsample sampledrv sample vdd vss spemux_buffer
 xbread readdrv read vdd vss spemux_buffer
-xbflip flipdrv flip vdd vss spemux_buffer
 xdtrack sample trackdly vdd vss spemux_delay
 xbtrack trackdly track vdd vss spemux_buffer
 
-* cell under test
-xcell in vcm out sample track read flip ibias vdd vss spemux_cell
+* cell under test, its bias and its flip delay
+* The flip delay's ramp starts charged, as read's low level would leave it,
+* so the operating point has flip low while read is high. 0.9 V is above
+* the late inverter's threshold at every supply.
+xcellbias boostdrv read flip cellbias vdd vss spemux_cell_bias
+.ic v(xcellbias.xflipdelay.ramp)=0.9
+xcell in vcm out sample track read flip cellbias vdd vss spemux_cell
 xwires in xcell.sum xcell.sig xcell.inn xcell.aout out sample track read flip vss spemux_cell_wires
 
 * idle cells, line wiring and the ADC

@@ -30,9 +30,11 @@ rreset reset_source reset 50
 * core, sequencer and the ADC's 2 pF sampling capacitor
 xcore in0 in1 in2 in3 in4 in5 in6 in7 vcm ibias out clk hold reset busy first
 + clk_logic hold_logic reset_logic sample_logic busy_logic first_logic
-+ read_logic0 read_logic1 read_logic2 read_logic3 read_logic4 read_logic5 read_logic6 read_logic7 vdd 0 spemux_core
++ read_logic0 read_logic1 read_logic2 read_logic3 read_logic4 read_logic5 read_logic6 read_logic7
++ boost_logic0 boost_logic1 boost_logic2 boost_logic3 boost_logic4 boost_logic5 boost_logic6 boost_logic7 vdd 0 spemux_core
 xlogic clk_logic hold_logic reset_logic sample_logic busy_logic first_logic
-+ read_logic0 read_logic1 read_logic2 read_logic3 read_logic4 read_logic5 read_logic6 read_logic7 spemux_logic
++ read_logic0 read_logic1 read_logic2 read_logic3 read_logic4 read_logic5 read_logic6 read_logic7
++ boost_logic0 boost_logic1 boost_logic2 boost_logic3 boost_logic4 boost_logic5 boost_logic6 boost_logic7 spemux_logic
 xadc out 0 cap_cmim w=36.5u l=36.5u
 cbusy busy 0 20f
 cfirst first 0 20f

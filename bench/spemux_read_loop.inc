@@ -3,19 +3,12 @@
 * The bench supplies vdd, vss and vcm, and places the amplifier between vcm,
 * inn, aout and cellbias. The switch gates start in read.
 
-* bias distribution
-* The other seven outputs end in diodes sized as the amplifier's own.
-iibias vdd ibias 10u
-ribias vdd ibias 20meg
-xbias ibias bias0 bias1 bias2 bias3 bias4 bias5 bias6 bias7 vdd vss spemux_bias
-vbias bias0 cellbias 0
-xdiode1 bias1 bias1 vss vss sg13_lv_nmos w=10u l=2u ng=5
-xdiode2 bias2 bias2 vss vss sg13_lv_nmos w=10u l=2u ng=5
-xdiode3 bias3 bias3 vss vss sg13_lv_nmos w=10u l=2u ng=5
-xdiode4 bias4 bias4 vss vss sg13_lv_nmos w=10u l=2u ng=5
-xdiode5 bias5 bias5 vss vss sg13_lv_nmos w=10u l=2u ng=5
-xdiode6 bias6 bias6 vss vss sg13_lv_nmos w=10u l=2u ng=5
-xdiode7 bias7 bias7 vss vss sg13_lv_nmos w=10u l=2u ng=5
+* bias of the cell
+* The boost source starts high, so the read loop runs at full current.
+vboost boostsrc vss {vdd}
+rboost boostsrc boostdrv 500
+xcellbias boostdrv vss flipunused biasport vdd vss spemux_cell_bias
+vbias biasport cellbias 0
 
 * hold capacitor, as in spemux_cell
 xhold0 sum sig cap_cmim w=12.86u l=12.86u
@@ -24,7 +17,7 @@ xhold2 sum sig cap_cmim w=12.86u l=12.86u
 xhold3 sum sig cap_cmim w=12.86u l=12.86u
 
 * switches, as in spemux_cell, with a gate source each
-xs1 in sig gate_s1 vdd vss spemux_switch wn=10u wp=10u l=0.3u
+xs1 in sig gate_s1 vdd vss spemux_switch wn=7u wp=14u l=0.3u
 xs2 vcm sum gate_s2 vdd vss spemux_switch wn=10u wp=10u l=0.3u
 xa inn sum gate_ad vdd vss spemux_switch wn=7u wp=7u l=0.3u
 xd sig line gate_ad vdd vss spemux_switch wn=7u wp=7u l=0.3u

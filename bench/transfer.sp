@@ -1,85 +1,145 @@
 Spemux transfer through one cell
 
 .include ip/spemux_cell.sp
+.include ip/spemux_bias.sp
 .include ip/spemux_buffer.sp
 .include ip/spemux_delay.sp
+.include ip/spemux_flipdelay.sp
+.include bench/spemux_cell_bias.inc
 .include bench/spemux_line.inc
 .include bench/spemux_wires.inc
 
 .param period=800n tsample=450n tslot=550n slot=200n
-* flip follows read by the preset time of spemux_flipdelay
-.param tpreset=40n
 
 * supplies and references
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvcm vcmsrc vss 0.7
 rvcm vcmsrc vcm 100
-iibias vdd ibias 5u
-ribias vdd ibias 20meg
 
 * input levels
 * Each level is applied at the start of its period and tracks 450 ns before
-* the sampling edge.
-vin insrc vss pwl(0 0.15 {1*period} 0.15 {1*period+1n} 0.25 {2*period} 0.25 {2*period+1n} 0.35
+* the sampling edge. The DC value serves the tracking-lag runs.
+vin insrc vss dc 0.15 ac 1 pwl(0 0.15 {1*period} 0.15 {1*period+1n} 0.25 {2*period} 0.25 {2*period+1n} 0.35
 + {3*period} 0.35 {3*period+1n} 0.45 {4*period} 0.45 {4*period+1n} 0.55 {5*period} 0.55
 + {5*period+1n} 0.65 {6*period} 0.65 {6*period+1n} 0.75 {7*period} 0.75 {7*period+1n} 0.85
 + {8*period} 0.85 {8*period+1n} 0.95)
 rin insrc in 10k
 
 * control sources
-vsample samplesrc vss pulse({vdd} 0 {tsample} 1n 1n {period-tsample-41n} {period})
-* Read starts high with flip low, so the follower holds the line at VCM
-* through C and the operating point has no floating node.
-vreadinit readsrc readpulse pwl(0 {vdd} 10n {vdd} 11n 0)
-vread readpulse vss pulse(0 {vdd} {tslot} 1n 1n {slot-1n} {period})
-vflip flipsrc vss pulse(0 {vdd} {tslot+tpreset} 1n 1n {slot-tpreset-1n} {period})
+* The operating point of the transient starts with read high and flip low,
+* so the follower holds the line at VCM through C and no node floats. The
+* DC values put the cell in track for the tracking-lag runs. Boost rises one
+* slot ahead of read and falls with it, as the sequencer drives it.
+vsample samplesrc vss dc {vdd} pulse({vdd} 0 {tsample} 1n 1n {period-tsample-41n} {period})
+vreadinit readsrc readpulse dc 0 pwl(0 {vdd} 10n {vdd} 11n 0)
+vread readpulse vss dc 0 pulse(0 {vdd} {tslot} 1n 1n {slot-1n} {period})
+vboost boostsrc vss dc 0 pulse(0 {vdd} {tslot-slot} 1n 1n {2*slot-1n} {period})
 rsample samplesrc sampledrv 500
 rread readsrc readdrv 500
-rflip flipsrc flipdrv 500
+rboost boostsrc boostdrv 500
 
 * control buffers and track delay
 xbsample sampledrv sample vdd vss spemux_buffer
 xbread readdrv read vdd vss spemux_buffer
-xbflip flipdrv flip vdd vss spemux_buffer
 xdtrack sample trackdly vdd vss spemux_delay
 xbtrack trackdly track vdd vss spemux_buffer
 
-* cell under test
-xcell in vcm out sample track read flip ibias vdd vss spemux_cell
+* cell under test, its bias and its flip delay
+* The flip delay's ramp starts charged, as read's low level would leave it,
+* so the transient's operating point has flip low while read is high. 0.9 V
+* is above the late inverter's threshold at every supply.
+xcellbias boostdrv read flip cellbias vdd vss spemux_cell_bias
+.ic v(xcellbias.xflipdelay.ramp)=0.9
+xcell in vcm out sample track read flip cellbias vdd vss spemux_cell
 xwires in xcell.sum xcell.sig xcell.inn xcell.aout out sample track read flip vss spemux_cell_wires
 
 * idle cells, line wiring and the ADC
+* In track the line floats, and the operating point fails at the slow
+* corner. rline sets it through 1 GOhm for the AC runs and is opened to
+* 1 TOhm for the transient, whose operating point has the follower on it.
 xline out vcm vdd vss spemux_line_of_cell
+rline out vcm 1t noisy=0
 
 * open-loop gain amplifier
-* The output is held at its level through 1 GOhm and a level shift, and the
-* 1 F capacitor grounds the inverting input at every frequency of the sweep.
-* With 1 TOhm the gmin leak at the inverting input breaks the DC loop and the
-* output goes to the rail.
+* It runs at full current from a bias of its own. The output is held at its
+* level through 1 GOhm and a level shift, and the 1 F capacitor grounds the
+* inverting input at every frequency of the sweep. With 1 TOhm the gmin leak
+* at the inverting input breaks the DC loop and the output goes to the rail.
 vgcm gcm vss dc 0.7 ac 1
 xgain gcm ginn gout gbias vdd vss spemux_ota
 vgshift gout gshift dc 0.25
 rgfb gshift ginn 1e9
 cgfb ginn vss 1
-igbias vdd gbias 5u
-rgbias vdd gbias 20meg
+xgainbias vdd vss gainflip gbias vdd vss spemux_cell_bias
 
 .control
-save out gout
+save out gout xcell.sig xcell.sum flip read
+
+* tracking lag at each level
+* In track the hold capacitor charges through the source, S1 and S2, so its
+* voltage lags the input by their time constant. The lag is read from the
+* phase at 100 kHz, far below that pole.
+alter vgcm acmag = 0
+alter rline = 1g
+op
+if v(read) > 0.1 | v(flip) > 0.1 | abs(v(gout) - 0.95) > 0.05
+  echo "ERROR: the operating point of the AC runs is not the track state"
+end
+set lag_worst = 0
+set lag_best = 1e3
+foreach label 015 025 035 045 055 065 070 075 085 095
+  let level = $label/100
+  alter vin dc = $&level
+  ac lin 1 100k 100k
+  let lag_ns = -1e9*cph(v(xcell.sig) - v(xcell.sum))/(2*pi*100e3)
+  if lag_ns <= 0
+    echo "ERROR: no tracking lag at $&level V"
+  end
+  echo "lag_{$label}_ns = $&lag_ns"
+  if lag_ns > $lag_worst
+    set lag_worst = "$&lag_ns"
+  end
+  if lag_ns < $lag_best
+    set lag_best = "$&lag_ns"
+  end
+end
+let lag_spread = $lag_worst - $lag_best
+echo "lag_spread_ns = $&lag_spread"
+alter vin acmag = 0
+alter vgcm acmag = 1
 
 * open-loop gain at three output levels
 ac dec 10 1 1e9
 meas ac gain_095_db find vdb(gout) at=10
+set gain_top = "$&gain_095_db"
 alter vgshift dc=-0.15
 ac dec 10 1 1e9
 meas ac gain_055_db find vdb(gout) at=10
 alter vgshift dc=-0.55
 ac dec 10 1 1e9
 meas ac gain_015_db find vdb(gout) at=10
+alter rline = 1t
+if $gain_top < 20
+  echo "ERROR: open-loop gain of $gain_top dB at 0.95 V"
+end
 
 * nine levels
 tran 0.5n 7.2u 0 2n
+
+* preset of the first slot, and the flip held low until then
+let tread = 0
+let tflip = 0
+let flip_early = 1
+meas tran tread when v(read)=0.5 rise=1
+meas tran tflip when v(flip)=0.5 rise=1
+meas tran flip_early max v(flip) from=20n to=540n
+let preset_ns = 1e9*(tflip - tread)
+if flip_early > 0.5 | preset_ns <= 0
+  echo "ERROR: flip rose before the first slot's preset"
+end
+echo "preset_ns = $&preset_ns"
+
 linearize v(out)
 let period = 800e-9
 let tslot = 550e-9

@@ -19,8 +19,10 @@ xhold2 sum sig cap_cmim w=12.86u l=12.86u
 xhold3 sum sig cap_cmim w=12.86u l=12.86u
 
 * sampling switches
-* 10 um gates are 0.88 kOhm at 0.55 V in the slow corner.
-xs1 in sig track vdd vss spemux_switch wn=10u wp=10u l=0.3u
+* S1 peaks near 0.65 V, where its 7 um NMOS and 14 um PMOS give 1.8 kOhm in
+* the slow corner. The narrow NMOS puts less charge on the floating plates
+* of a low cell when S1 opens. S2 at 10 um is 1.8 kOhm at VCM there.
+xs1 in sig track vdd vss spemux_switch wn=7u wp=14u l=0.3u
 xs2 vcm sum sample vdd vss spemux_switch wn=10u wp=10u l=0.3u
 
 * flip-around switches

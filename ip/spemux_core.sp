@@ -7,7 +7,8 @@
 
 .subckt spemux_core in0 in1 in2 in3 in4 in5 in6 in7 vcm ibias out clk hold reset busy first
 + clk_logic hold_logic reset_logic sample_logic busy_logic first_logic
-+ read_logic0 read_logic1 read_logic2 read_logic3 read_logic4 read_logic5 read_logic6 read_logic7 vdd vss
++ read_logic0 read_logic1 read_logic2 read_logic3 read_logic4 read_logic5 read_logic6 read_logic7
++ boost_logic0 boost_logic1 boost_logic2 boost_logic3 boost_logic4 boost_logic5 boost_logic6 boost_logic7 vdd vss
 
 * pin input buffers to the sequencer
 xclk clk clk_logic vdd vss spemux_buffer
@@ -29,6 +30,16 @@ xread5 read_logic5 read5 vdd vss spemux_buffer
 xread6 read_logic6 read6 vdd vss spemux_buffer
 xread7 read_logic7 read7 vdd vss spemux_buffer
 
+* full-current enables, one buffer a cell
+xboost0 boost_logic0 boost0 vdd vss spemux_buffer
+xboost1 boost_logic1 boost1 vdd vss spemux_buffer
+xboost2 boost_logic2 boost2 vdd vss spemux_buffer
+xboost3 boost_logic3 boost3 vdd vss spemux_buffer
+xboost4 boost_logic4 boost4 vdd vss spemux_buffer
+xboost5 boost_logic5 boost5 vdd vss spemux_buffer
+xboost6 boost_logic6 boost6 vdd vss spemux_buffer
+xboost7 boost_logic7 boost7 vdd vss spemux_buffer
+
 * digital outputs
 xbusy busy_logic busy vdd vss spemux_buffer
 xfirst first_logic first vdd vss spemux_buffer
@@ -49,7 +60,9 @@ xflip6 read6 flip6 bias6 vdd vss spemux_flipdelay
 xflip7 read7 flip7 bias7 vdd vss spemux_flipdelay
 
 * bias distribution
-xbias ibias bias0 bias1 bias2 bias3 bias4 bias5 bias6 bias7 vdd vss spemux_bias
+* Each cell runs at full current from one slot before its own to the end of
+* it, and idles otherwise.
+xbias ibias boost0 boost1 boost2 boost3 boost4 boost5 boost6 boost7 bias0 bias1 bias2 bias3 bias4 bias5 bias6 bias7 vdd vss spemux_bias
 
 * cells in four pairs on one line
 xpair0 in0 in1 vcm out sample track read0 flip0 read1 flip1 bias0 bias1 vdd vss spemux_pair

@@ -3,9 +3,9 @@
 .subckt spemux_flipdelay read flip ibias vdd vss
 
 * ramp current
-* The sink is one 2 um by 2 um finger of the cell's own bias diode, so it draws
-* about 1 uA at every corner and the preset follows C/I, as the follower's
-* slewing does, rather than a long channel's mobility.
+* The sink is one 2 um by 2 um finger of the cell's own bias diode, so it
+* draws about 2 uA while the cell runs at full current and the preset follows
+* C/I, as the follower's slewing does, rather than a long channel's mobility.
 xsink tap ibias vss vss sg13_lv_nmos w=2u l=2u
 
 * read switch
@@ -18,9 +18,10 @@ xgate ramp read tap vss sg13_lv_nmos w=1u l=0.13u
 xrampp ramp read vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * ramp capacitor
-* 7.5 um square is 86 fF, which 1 uA takes to the late inverter's threshold in
-* 43 ns at typical. A MIM follows the line's own MIM load through the wcs and
-* bcs corners, and it is about twenty times the junctions on the ramp.
+* 7.5 um square is 86 fF, which 2 uA takes to the late inverter's threshold in
+* 23 ns at typical, so the preset fits a 100 ns slot. A MIM follows the
+* line's own MIM load through the wcs and bcs corners, and it is about twenty
+* times the junctions on the ramp.
 xramp ramp vss cap_cmim w=7.5u l=7.5u
 
 * late copy

@@ -3,38 +3,37 @@
 .subckt spemux_ota inp inn out ibias vdd vss
 
 * local bias mirror
-* The diode, tail and sink share one finger of 2 um by 2 um, so the 5:16:60
-* ratio is set by finger count alone. The sink must stay saturated at 0.15 V,
-* which keeps every finger in weak inversion. The 2 um length cuts the
-* sink's output conductance by a third against 1 um.
-xdiode ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=5
-xtail tail ibias vss vss sg13_lv_nmos w=32u l=2u ng=16
-xsink out ibias vss vss sg13_lv_nmos w=120u l=2u ng=60
+* The diode, tail and sink share one finger of 2 um by 2 um, so the 8:42:82
+* ratio is set by finger count alone. At the full 16 uA each finger carries
+* 2 uA, which keeps the sink saturated at 0.15 V. The 2 um length holds the
+* sink's current within 15 % of its ratio over the output range.
+xdiode ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
+xtail tail ibias vss vss sg13_lv_nmos w=84u l=2u ng=42
+xsink out ibias vss vss sg13_lv_nmos w=164u l=2u ng=82
 
 * input pair
-* 120 uS at 8 uA and 27 C keeps the loop crossover above 12 MHz at 85 C and
-* 1.08 V with wcs capacitors, and 16 um2 a device holds the pair's offset
-* sigma near 1.4 mV.
-xinn mirror inn tail vss sg13_lv_nmos w=8u l=2u ng=2
-xinp first inp tail vss sg13_lv_nmos w=8u l=2u ng=2
+* A wide, short pair keeps a gm/I near 21 at 42 uA, where the first cut's
+* 8 um by 2 um pair fell to 8, and its small gate keeps the read loop's
+* feedback factor above 0.87.
+xinn mirror inn tail vss sg13_lv_nmos w=40u l=0.35u ng=8
+xinp first inp tail vss sg13_lv_nmos w=40u l=0.35u ng=8
 
 * mirror load
-* Its source-gate voltage at 8 uA is within 35 mV of the output device's at
-* 60 uA, which keeps the systematic offset near 1 mV.
-xload mirror mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xloadout first mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+* Its source-gate voltage at 42 uA is within 20 mV of the output device's at
+* every corner, which keeps the systematic offset near 1 mV or less.
+xload mirror mirror vdd vdd sg13_lv_pmos w=65u l=0.5u ng=13
+xloadout first mirror vdd vdd sg13_lv_pmos w=65u l=0.5u ng=13
 
 * output stage
-* W/L of 400 in fingers of 5 um keeps it near weak inversion and saturated
-* with 0.13 V across it. The 0.3 um length holds its gate to 160 fF, which
-* counts in the second pole.
-xout out first vdd vdd sg13_lv_pmos w=120u l=0.3u ng=24
+* Fingers of 5 um at 0.3 um keep it near weak inversion and saturated with
+* 0.13 V across it.
+xout out first vdd vdd sg13_lv_pmos w=250u l=0.3u ng=50
 
 * Miller compensation
-* 20 squares of rppd, about 5.2 kOhm, put the zero near 50 MHz, above the
-* highest crossover, and lift the margin above 65 degrees at every corner.
-* 21.55 um square gives 0.70 pF at typical.
-xnull first zero vss rppd w=1u l=20u
-xmiller zero out cap_cmim w=21.55u l=21.55u
+* The read loop's noise falls with the capacitor, so 3.3 pF holds it near
+* 105 uV at typical. The nulling resistor, 0.89 kOhm, shrinks with the
+* capacitor and the output stage's 1/gm, and puts the zero above crossover.
+xnull first zero vss rppd w=1u l=3.2u
+xmiller zero out cap_cmim w=46.8u l=46.8u
 
 .ends spemux_ota
