@@ -35,17 +35,17 @@ proc pair_riser {x y1 y2} {
 }
 
 proc spemux_pair_draw {} {
-    spemux_ota_draw
-    spemux_cell_switches_draw
-    spemux_pair_caps_draw
+    set ota [spemux_ota_draw]
+    set switches [spemux_cell_switches_draw]
+    set caps [spemux_pair_caps_draw]
 
     load spemux_pair -silent
     units microns
     set width [pair_width]
-    set ota_height 27.7
+    set ota_height [dict get $ota height]
     set joint 4.0
     set switch_y [expr {$ota_height + $joint}]
-    set channel [expr {$switch_y + 28.9}]
+    set channel [expr {$switch_y + [dict get $switches height]}]
     set caps_x 1.36
     set buses [list vcm [expr {$channel + 5.9}] out [expr {$channel + 7.9}] \
         sample [expr {$channel + 9.9}] track [expr {$channel + 11.9}]]
@@ -71,9 +71,13 @@ proc spemux_pair_draw {} {
 
     foreach cell {0 1} {
 
-        # Join vcm, inn and aout from the switch block down to the amplifier
-        # Each joint wire runs on Metal3 at its own height, so none crosses another.
-        foreach {switch_x ota_x y} {1.71 15.3 28.7 3.59 16.1 29.9 9.41 31.81 31.1} {
+        # Join inn, vcm and aout from the switch block down to the amplifier
+        # Each joint wire runs on Metal3 at its own height, and the order of
+        # heights keeps every riser clear of the other joints' vias.
+        set ota_pins [dict get $ota pins]
+        foreach {switch_x ota_x rise} [list 3.59 [dict get $ota_pins inn] 1.0 \
+                1.71 [dict get $ota_pins inp] 2.2 9.41 [dict get $ota_pins out] 3.4] {
+            set y [expr {$ota_height + $rise}]
             set from [pair_x $cell $switch_x]
             set to [pair_x $cell $ota_x]
             pair_riser $from [expr {$y - 0.2}] [expr {$switch_y + 0.4}]
@@ -88,7 +92,7 @@ proc spemux_pair_draw {} {
         # The wire that turns furthest left turns highest, so no turn crosses
         # a rising wire. IN stays at the far side of the block from the
         # summing stub.
-        foreach {name stub_x rise_x turn} {in 37.8 39.5 0.8 read 29.6 41.5 2.4 flip 12.3 43.5 4.0} {
+        foreach {name stub_x rise_x turn} {in 37.8 53.5 0.8 read 29.6 55.5 2.4 flip 12.3 57.5 4.0} {
             set stub [pair_x $cell $stub_x]
             set rise [pair_x $cell $rise_x]
             set y [expr {$channel + $turn}]
@@ -126,6 +130,14 @@ proc spemux_pair_draw {} {
         ota_stack $pad [expr {$caps_y + 0.6}] 2 3
     }
 
+    # Shield the summing risers from the neighbouring tiles
+    # Each strip is tied down to the vss rail of its switch block.
+    foreach x [list 0.25 [expr {$width - 0.25}]] {
+        ota_rect m2 [expr {$x - 0.25}] [expr {$channel - 1.5}] [expr {$x + 0.25}] \
+            [expr {$caps_y + 3.0}]
+        ota_pad via1 $x [expr {$channel - 1.0}] 0.1
+    }
+
     # Draw the buses across the whole pair, so four pairs tile along the line
     foreach {name y} $buses {
         ota_rect m3 0 [expr {$y - 0.5}] $width [expr {$y + 0.5}]
@@ -133,7 +145,7 @@ proc spemux_pair_draw {} {
 
     # Label the ports in the schematic's order
     set ports {}
-    foreach {name layer x half y2} {in m4 39.5 0.3 1.0 read m4 41.5 0.3 1.0 flip m4 43.5 0.3 1.0 ibias m2 1.5 0.2 2.0} {
+    foreach {name layer x half y2} {in m4 53.5 0.3 1.0 read m4 55.5 0.3 1.0 flip m4 57.5 0.3 1.0 ibias m2 1.5 0.2 2.0} {
         foreach cell {0 1} {
             set centre [pair_x $cell $x]
             dict set ports $name$cell [list $layer [expr {$centre - $half}] 0 [expr {$centre + $half}] $y2]
@@ -151,7 +163,7 @@ proc spemux_pair_draw {} {
     }
 
     # Set the outline, which Magic reads in internal units of 5 nm
-    set height [expr {$caps_y + 23.26}]
+    set height [expr {$caps_y + [dict get $caps height]}]
     units internal
     property FIXED_BBOX [list 0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]]
     units microns

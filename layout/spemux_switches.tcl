@@ -170,22 +170,23 @@ proc spemux_cell_switches_draw {} {
     units microns
     load spemux_cell_switches
 
+    # Leave 14 um under the channel for the PMOS of S1, which keeps one finger
     set width 38.2
-    set height 28.9
-    set ptop 12.6
-    set nbot 16.5
-    set link 12.9
+    set ptop 16.6
+    set nbot [expr {$ptop + 3.9}]
+    set height [expr {$nbot + 12.4}]
+    set link [expr {$ptop + 0.3}]
     set top [expr {$height - 1.9}]
-    set close_ad_y 13.5
-    set close_b_y 14.0
-    set close_c_y 14.5
-    set b_late_y 15.0
-    set vcm_y 15.0
-    set input_y 15.5
-    set local_y 14.0
+    set close_ad_y [expr {$ptop + 0.9}]
+    set close_b_y [expr {$ptop + 1.4}]
+    set close_c_y [expr {$ptop + 1.9}]
+    set b_late_y [expr {$ptop + 2.4}]
+    set vcm_y [expr {$ptop + 2.4}]
+    set input_y [expr {$ptop + 2.9}]
+    set local_y [expr {$ptop + 1.4}]
 
     # Rails, taps and well
-    sw_box nwell 0 0 $width 13.0
+    sw_box nwell 0 0 $width [expr {$ptop + 0.4}]
     sw_box nsd 0.3 0.6 [expr {$width - 0.3}] 1.4
     sw_box psd 0.3 [expr {$height - 1.4}] [expr {$width - 0.3}] [expr {$height - 0.6}]
     sw_box m1 0 0 $width 2.0
@@ -199,7 +200,7 @@ proc spemux_cell_switches_draw {} {
     set b [sw_switch xb 7.3 1 2 2 $close_b_y $ptop $nbot $height]
     set c [sw_switch xc 11.0 -1 10 10 $close_c_y $ptop $nbot $height]
     set d [sw_switch xd 33.6 1 7 7 $close_ad_y $ptop $nbot $height]
-    set s1 [sw_switch xs1 37.3 -1 10 10 $input_y $ptop $nbot $height]
+    set s1 [sw_switch xs1 37.3 -1 7 14 $input_y $ptop $nbot $height]
     foreach {left right w} [list $s2 $a 7 $b $c 2 $d $s1 7] {
         sw_box m1 [expr {$left + 0.21}] [expr {$ptop - $w + 0.07}] \
             [expr {$right - 0.21}] [expr {$nbot + $w - 0.07}]
@@ -298,24 +299,27 @@ proc spemux_cell_switches_draw {} {
 
     # Join inn and out across the PMOS row
     set inn_x [expr {$a + 0.34}]
-    sw_via1 $inn_x 11.5
-    sw_via1 [expr {$b - 0.34}] 11.5
-    sw_track 11.5 [expr {$inn_x - 0.15}] [expr {$b - 0.34 + 0.15}]
-    sw_stub $inn_x 0 11.6
-    sw_via1 [expr {$c + 0.34}] 8.0
-    sw_via1 [expr {$d - 0.34}] 8.0
-    sw_track 8.0 [expr {$c + 0.34 - 0.15}] [expr {$d - 0.34 + 0.15}]
+    set inn_y [expr {$ptop - 1.1}]
+    set join_y [expr {$ptop - 4.6}]
+    sw_via1 $inn_x $inn_y
+    sw_via1 [expr {$b - 0.34}] $inn_y
+    sw_track $inn_y [expr {$inn_x - 0.15}] [expr {$b - 0.34 + 0.15}]
+    sw_stub $inn_x 0 [expr {$inn_y + 0.1}]
+    sw_via1 [expr {$c + 0.34}] $join_y
+    sw_via1 [expr {$d - 0.34}] $join_y
+    sw_track $join_y [expr {$c + 0.34 - 0.15}] [expr {$d - 0.34 + 0.15}]
 
     # Stubs from the switch terminals to the edges
     set aout_x [expr {$c - 0.34}]
     set bottom [list vcm [expr {$s2 - 0.34}] inn $inn_x aout $aout_x]
+    set low_y [expr {$ptop - 9.6}]
     foreach x [list [expr {$s2 - 0.34}] $aout_x] {
-        sw_via1 $x 3.0
-        sw_stub $x 0 3.15
+        sw_via1 $x $low_y
+        sw_stub $x 0 [expr {$low_y + 0.15}]
     }
     set sig_x [expr {($d + $s1) / 2.0}]
     set out_x [expr {$c + 0.34}]
-    foreach {x y} [list $sig_x 23.0 $out_x 26.0] {
+    foreach {x y} [list $sig_x [expr {$nbot + 6.5}] $out_x [expr {$nbot + 9.5}]] {
         sw_via1 $x $y
         sw_stub $x [expr {$y - 0.15}] $height
     }
@@ -325,7 +329,8 @@ proc spemux_cell_switches_draw {} {
     set sum_x 1.0
     set in_x [expr {$width - 0.4}]
     set jog [expr {$height - 1.2}]
-    foreach {from y x} [list [expr {($s2 + $a) / 2.0}] 23.0 $sum_x [expr {$s1 + 0.34}] 26.0 $in_x] {
+    foreach {from y x} [list [expr {($s2 + $a) / 2.0}] [expr {$nbot + 6.5}] $sum_x \
+            [expr {$s1 + 0.34}] [expr {$nbot + 5.5}] $in_x] {
         sw_via1 $from $y
         sw_stub $from [expr {$y - 0.15}] [expr {$jog + 0.1}]
         sw_track $jog [expr {min($from, $x) - 0.1}] [expr {max($from, $x) + 0.1}]
@@ -366,12 +371,17 @@ proc spemux_pair_caps_draw {} {
     units microns
     load spemux_pair_caps
 
+    # Contact each top plate through a 2 um TopMetal1 strip down its middle
+    # (ccov) instead of a full cover. The strips of the two cells then stand
+    # 12.7 um apart rather than 2.2 um.
+    set strip 1.0
+    set coverage [expr {100.0 * 2 * $strip / 12.46}]
+
     set margin 0.3
     set pitch 14.66
     set plate 7.03
-    set top 6.23
     set bus 4.0
-    set gap 0.6
+    set gap 6.0
     set low [expr {$bus + $gap}]
     set high [expr {$low + 2 * $plate}]
     set width [expr {2 * $margin + 7 * $pitch + 2 * $plate}]
@@ -384,20 +394,22 @@ proc spemux_pair_caps_draw {} {
     set units1 {}
     for {set k 0} {$k < 8} {incr k} {
         set x [expr {$margin + $plate + $k * $pitch}]
-        sw_place cap_cmim xhold_[lindex $order $k]_$k $x $centre w 12.86 l 12.86
+        sw_place cap_cmim xhold_[lindex $order $k]_$k $x $centre w 12.86 l 12.86 \
+            ccov $coverage
         lappend units[lindex $order $k] $x
     }
 
-    # Join cell 0 below the row. Each summing bus keeps to the outer half of its
-    # band, away from the other cell's plates, and lies over its own signal bus.
+    # Join cell 0 below the row
+    # The 6 um gap keeps each summing bus 8.2 um from the strip ends of the
+    # other cell's units. Each bus lies over its own signal bus.
     set left [expr {$margin + 2.6}]
     set right [expr {[lindex $units0 end] + $plate}]
     sw_box m5 $left 0 $right $bus
     foreach x $units0 {
         sw_box m5 [expr {$x - $plate}] [expr {$bus - 0.1}] [expr {$x + $plate}] [expr {$low + 0.1}]
-        sw_box m6 [expr {$x - $top}] 2.0 [expr {$x + $top}] [expr {$low + 1.4}]
+        sw_box m6 [expr {$x - $strip}] 2.0 [expr {$x + $strip}] [expr {$low + 1.4}]
     }
-    sw_box m6 $margin 0.4 [expr {[lindex $units0 end] + $top}] 2.6
+    sw_box m6 $margin 0.4 [expr {[lindex $units0 end] + $strip}] 2.6
 
     # Join cell 1 above the row
     set left [expr {[lindex $units1 0] - $plate}]
@@ -405,16 +417,16 @@ proc spemux_pair_caps_draw {} {
     sw_box m5 $left [expr {$high + $gap}] $right $height
     foreach x $units1 {
         sw_box m5 [expr {$x - $plate}] [expr {$high - 0.1}] [expr {$x + $plate}] [expr {$high + $gap + 0.1}]
-        sw_box m6 [expr {$x - $top}] [expr {$high - 1.4}] [expr {$x + $top}] [expr {$height - 2.0}]
+        sw_box m6 [expr {$x - $strip}] [expr {$high - 1.4}] [expr {$x + $strip}] [expr {$height - 2.0}]
     }
-    sw_box m6 [expr {[lindex $units1 0] - $top}] [expr {$height - 2.6}] \
-        [expr {[lindex $units1 end] + $top}] [expr {$height - 0.4}]
+    sw_box m6 [expr {[lindex $units1 0] - $strip}] [expr {$height - 2.6}] \
+        [expr {[lindex $units1 end] + $strip}] [expr {$height - 0.4}]
 
     # Bring cell 1 down under its last unit
     set x [lindex $units1 end]
     sw_box m5 [expr {$x - $plate}] 0 [expr {$width - $margin - 2.6}] [expr {$low + 0.1}]
-    sw_box m6 [expr {$x - $top}] 2.0 [expr {$x + $top}] [expr {$low + 1.4}]
-    sw_box m6 [expr {$x - $top}] 0.4 [expr {$width - $margin}] 2.6
+    sw_box m6 [expr {$x - $strip}] 0.4 [expr {$x + $strip}] [expr {$low + 1.4}]
+    sw_box m6 [expr {$x - $strip}] 0.4 [expr {$width - $margin}] 2.6
 
     # Drop each net to its Metal3 pad
     set pads {}
