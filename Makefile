@@ -98,7 +98,7 @@ layout-plot: layout
 
 # Run the model bench at the three corners, outside sign-off
 # signoff sim judges every row of the bench at each corner it is given, so
-# the typical-only preset row reads as missed at slow (50.4 ns). The run is
+# the typical-only rows read as missed at slow and fast. The run is
 # taken as done when every corner printed its agreement.
 MODEL_RUN    := build/model
 MODEL_RECORD := $(MODEL_RUN)/spec/model/tt/record.dat

@@ -3,7 +3,10 @@ Spemux hold droop
 .include ip/spemux_pair.sp
 .include ip/spemux_buffer.sp
 .include ip/spemux_delay.sp
+.include ip/spemux_flipdelay.sp
+.include ip/spemux_bias.sp
 .include bench/spemux_line.inc
+.include bench/spemux_cell_bias.inc
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -11,65 +14,60 @@ vvss vss 0 0
 
 * control sources
 * Four identical pairs sample on one edge at 450 ns. At each level, cell 0 of
-* one pair is read in the slot from 550 ns and cell 0 of the other in the slot
+* one pair is read in the slot from 750 ns and cell 0 of the other in the slot
 * 1.6 us later, so the two reads differ by hold time alone. Cells 0 and 1 of a
 * drawn pair are not identical in their wiring, so the bench never compares
-* them. Cell 1 of every pair holds and is not read.
+* them. Cell 1 of every pair holds and is not read. Each read cell runs at
+* full current from one slot before its read, as the sequencer drives it, and
+* flips through its own flip delay.
 vsample samplesrc vss pwl(0 {vdd} 450n {vdd} 451n 0)
-* Read starts high with flip low, so the follower holds the line at VCM
-* through C and the operating point has no floating node.
-* flip follows read by the preset time of spemux_flipdelay
-vfirst firstsrc vss pwl(0 0 590n 0 591n {vdd} 750n {vdd} 751n 0)
-vfirstread firstreadsrc vss pwl(0 {vdd} 10n {vdd} 11n 0 550n 0 551n {vdd} 750n {vdd} 751n 0)
-vlast lastsrc vss pwl(0 {vdd} 10n {vdd} 11n 0 2150n 0 2151n {vdd} 2350n {vdd} 2351n 0)
-vlastflip lastflipsrc vss pwl(0 0 2190n 0 2191n {vdd} 2350n {vdd} 2351n 0)
+* Read starts high for 10 ns so that the operating point has no floating node.
+vfirstread firstreadsrc vss pwl(0 {vdd} 10n {vdd} 11n 0 750n 0 751n {vdd} 950n {vdd} 951n 0)
+vfirstboost firstboostsrc vss pwl(0 0 550n 0 551n {vdd} 950n {vdd} 951n 0)
+vlastread lastreadsrc vss pwl(0 {vdd} 10n {vdd} 11n 0 2350n 0 2351n {vdd} 2550n {vdd} 2551n 0)
+vlastboost lastboostsrc vss pwl(0 0 2150n 0 2151n {vdd} 2550n {vdd} 2551n 0)
 rsample samplesrc sampledrv 500
-rfirst firstsrc firstdrv 500
 rfirstread firstreadsrc firstreaddrv 500
-rlast lastsrc lastdrv 500
-rlastflip lastflipsrc lastflipdrv 500
+rfirstboost firstboostsrc boost_first 500
+rlastread lastreadsrc lastreaddrv 500
+rlastboost lastboostsrc boost_last 500
 
 * control buffers and track delay
 xbsample sampledrv sample vdd vss spemux_buffer
 xdtrack sample trackdly vdd vss spemux_delay
 xbtrack trackdly track vdd vss spemux_buffer
 xbreadfirst firstreaddrv read_first vdd vss spemux_buffer
-xbflipfirst firstdrv flip_first vdd vss spemux_buffer
-xbreadlast lastdrv read_last vdd vss spemux_buffer
-xbfliplast lastflipdrv flip_last vdd vss spemux_buffer
-
+xbreadlast lastreaddrv read_last vdd vss spemux_buffer
 
 * pair on a loaded line, one per input level
-.subckt droop_line level out sample track read0 flip0 read1 flip1 vdd vss
+.subckt droop_line level out sample track read boost vdd vss
 vvcm vcmsrc vss 0.7
 rvcm vcmsrc vcm 100
-iibias0 vdd ibias0 5u
-ribias0 vdd ibias0 20meg
-iibias1 vdd ibias1 5u
-ribias1 vdd ibias1 20meg
+xbias0 boost read flip0 ibias0 vdd vss spemux_cell_bias
+xbias1 vss vss flip1 ibias1 vdd vss spemux_cell_bias
 rin0 level in0 10k
 rin1 level in1 10k
-xpair in0 in1 vcm out sample track read0 flip0 read1 flip1 ibias0 ibias1 vdd vss spemux_pair
+xpair in0 in1 vcm out sample track read flip0 vss flip1 ibias0 ibias1 vdd vss spemux_pair
 xline out vcm vdd vss spemux_line_of_pair
 .ends droop_line
 
 vlow low vss 0.15
 vhigh high vss 0.95
-xlowfirst low outlowfirst sample track read_first flip_first vss vss vdd vss droop_line
-xlowlast low outlowlast sample track read_last flip_last vss vss vdd vss droop_line
-xhighfirst high outhighfirst sample track read_first flip_first vss vss vdd vss droop_line
-xhighlast high outhighlast sample track read_last flip_last vss vss vdd vss droop_line
+xlowfirst low outlowfirst sample track read_first boost_first vdd vss droop_line
+xlowlast low outlowlast sample track read_last boost_last vdd vss droop_line
+xhighfirst high outhighfirst sample track read_first boost_first vdd vss droop_line
+xhighlast high outhighlast sample track read_last boost_last vdd vss droop_line
 
 .control
 save outlowfirst outlowlast outhighfirst outhighlast
-tran 0.5n 2360n 0 2n
+tran 0.5n 2560n 0 2n
 linearize v(outlowfirst) v(outlowlast) v(outhighfirst) v(outhighlast)
 
 * first and last reads at both levels
-let ifirst = 749e-9/0.5e-9
-let iearly = 700e-9/0.5e-9
-let ilast = 2349e-9/0.5e-9
-let ilate = 2300e-9/0.5e-9
+let ifirst = 949e-9/0.5e-9
+let iearly = 900e-9/0.5e-9
+let ilast = 2549e-9/0.5e-9
+let ilate = 2500e-9/0.5e-9
 let first_015 = v(outlowfirst)[ifirst]
 let last_015 = v(outlowlast)[ilast]
 let first_095 = v(outhighfirst)[ifirst]
@@ -88,6 +86,14 @@ echo "settle_mv = $&settle_mv"
 echo "droop_015_mv = $&droop_015_mv"
 echo "droop_095_mv = $&droop_095_mv"
 echo "droop_mv = $&droop_mv"
+
+* refuse a cell that did not read its level
+if abs(first_015 - 0.15) > 0.02
+  echo "ERROR: the first read gave $&first_015 V for 0.15 V"
+end
+if abs(first_095 - 0.95) > 0.02
+  echo "ERROR: the first read gave $&first_095 V for 0.95 V"
+end
 .endc
 
 .end

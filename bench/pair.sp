@@ -3,7 +3,9 @@ Spemux pair settling
 .include ip/spemux_buffer.sp
 .include ip/spemux_delay.sp
 .include ip/spemux_flipdelay.sp
+.include ip/spemux_bias.sp
 .include bench/spemux_line.inc
+.include bench/spemux_cell_bias.inc
 .include bench/spemux_pair_fixture.inc
 
 .param tsample=450n tslot0=550n slot=200n tedge=1n
@@ -20,6 +22,12 @@ vsample samplesrc vss pwl(0 {vdd} {tsample} {vdd} {tsample+tedge} 0)
 vread0 read0src vss pwl(0 {vdd} 10n {vdd} {10n+tedge} 0
 + {tslot0} 0 {tslot0+tedge} {vdd} {tslot0+slot} {vdd} {tslot0+slot+tedge} 0)
 vread1 read1src vss pwl(0 0 {tslot0+slot} 0 {tslot0+slot+tedge} {vdd}
++ {tslot0+2*slot} {vdd} {tslot0+2*slot+tedge} 0)
+
+* Each cell runs at full current from one slot before its read to its end
+vboost0 boost0src vss pwl(0 0 {tslot0-slot} 0 {tslot0-slot+tedge} {vdd}
++ {tslot0+slot} {vdd} {tslot0+slot+tedge} 0)
+vboost1 boost1src vss pwl(0 0 {tslot0} 0 {tslot0+tedge} {vdd}
 + {tslot0+2*slot} {vdd} {tslot0+2*slot+tedge} 0)
 
 .control

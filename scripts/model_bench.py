@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ngspice_runs import RunError, run_deck  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 VCM = 0.70
 SLOT_NS = 200.0
@@ -146,6 +149,15 @@ def stimulus(frames):
                     changes += [(t, "{vdd}"), (t + SLOT_NS, 0.0)]
         initial = "{vdd}" if cell == 0 else 0.0
         lines.append(f"vread{cell} read{cell}src vss " + pwl(step_points(initial, changes)))
+
+    # Each cell runs at full current from one slot before its read to the end of it
+    for cell in (0, 1):
+        changes = []
+        for f in frames:
+            for c, t in f.reads:
+                if c == cell:
+                    changes += [(t - SLOT_NS, "{vdd}"), (t + SLOT_NS, 0.0)]
+        lines.append(f"vboost{cell} boost{cell}src vss " + pwl(step_points(0.0, changes)))
     return "\n".join(lines)
 
 
@@ -162,6 +174,7 @@ def write_deck(folder, name, frames, stop_ns):
 .include {header}
 .include {netlist}
 .include {ROOT}/bench/spemux_line.inc
+.include {ROOT}/bench/spemux_cell_bias.inc
 .include {ROOT}/bench/spemux_pair_fixture.inc
 
 {stimulus(frames)}
@@ -178,26 +191,6 @@ wrdata {name}.dat v(out) v(read0src) v(flip0) v(read1src) v(flip1) v(samplesrc)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     return path
-
-
-def run_ngspice(deck):
-    """Run one deck in its folder and refuse a failed run."""
-    log = deck.with_suffix(".log")
-    data = deck.with_suffix(".dat")
-    data.unlink(missing_ok=True)
-    print(f"model: ngspice {deck.name}, log in {log}", flush=True)
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=out, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise BenchError(f"ngspice {deck.name} exited with {status}")
-    for line in text.splitlines():
-        if line.startswith("ERROR") or "simulation(s) aborted" in line or "Timestep too small" in line:
-            raise BenchError(f"ngspice {deck.name}: {line.strip()}")
-    if not data.exists():
-        raise BenchError(f"ngspice {deck.name} wrote no {data.name}")
-    return data
 
 
 def read_wave(path):
@@ -464,7 +457,7 @@ def main():
         raise BenchError("the judged runs do not read each of the nine levels")
     decks = [write_deck(folder, name, frames, stop) for name, (frames, _, stop) in runs.items()]
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        data = dict(zip(runs, pool.map(run_ngspice, decks)))
+        data = dict(zip(runs, pool.map(lambda deck: run_deck(deck, "model"), decks)))
 
     # Fit the model
     print("model: fitting the model to the fit runs", flush=True)
@@ -511,6 +504,11 @@ def main():
         print(f"pedestal_{tag}_mv = {1e3 * params['pedestal_v'][i]:.4f}")
         print(f"crosstalk_first_{tag}_mv = {1e3 * params['first_v'][i]:.4f}")
         print(f"crosstalk_second_{tag}_mv = {1e3 * params['second_v'][i]:.4f}")
+    spans = {}
+    for position, key in (("first", "first_v"), ("second", "second_v")):
+        spans[position] = 1e3 * (max(params[key]) - min(params[key])) / (FIT_LEVELS[-1] - FIT_LEVELS[0])
+        print(f"crosstalk_{position}_mv_per_v = {spans[position]:.4f}")
+    print(f"crosstalk_mv_per_v = {max(spans.values()):.4f}")
     print(f"fit_residual_mv = {1e3 * params['fit_residual_v']:.4f}")
     print(f"preset_rise_v_per_us = {1e3 * params['preset_rise_v_per_ns']:.2f}")
     print(f"preset_fall_v_per_us = {1e3 * params['preset_fall_v_per_ns']:.2f}")
@@ -525,6 +523,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError, KeyError) as error:
+    except (BenchError, RunError, OSError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,8 +4,27 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import slots  # noqa: E402
+
+
+def settle_time(time, values, begin, end, final, band=1e-3, guard=1e-9):
+    """Time from the slot's edge until the line stays within the band of its final value."""
+    window = (time >= begin) & (time <= end - guard)
+    t, v = time[window], values[window] - final
+    outside = np.nonzero(np.abs(v) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(t):
+        raise slots.MeasureError(f"the line is not within {band * 1e3:g} mV of its final value at the end of the slot")
+
+    # Interpolate the last exit from the band
+    edge = np.sign(v[last]) * band
+    fraction = (edge - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - begin)
 
 
 def measure(table, vdd, settle_fraction):
@@ -25,7 +44,8 @@ def measure(table, vdd, settle_fraction):
     for slot, (begin, end, final) in enumerate(zip(starts[:-1], starts[1:], finals)):
         source = slots.value_at(time, table[f"src{slot}"], instant)
         early = slots.value_at(time, table["out"], begin + settle_fraction * (end - begin))
-        result["slots"].append({"source": source, "final": final, "error_mv": 1e3 * (final - source), "settle_mv": 1e3 * abs(early - final)})
+        result["slots"].append({"source": source, "final": final, "error_mv": 1e3 * (final - source), "settle_mv": 1e3 * abs(early - final),
+                                "settle_time": settle_time(time, table["out"], begin, end, final)})
     result["history_mv"] = history(result["slots"])
     result["presets"] = presets(table, starts, vdd) if "flip0" in table else None
     return result
@@ -94,12 +114,14 @@ def main():
         print(f"slot{slot}_v = {values['final']:.6f}")
         print(f"slot{slot}_error_mv = {values['error_mv']:.4f}")
         print(f"slot{slot}_settle_mv = {values['settle_mv']:.4f}")
+        print(f"slot{slot}_settle_time_ns = {values['settle_time'] * 1e9:.3f}")
     errors = [abs(values["error_mv"]) for values in result["slots"]]
     settles = [values["settle_mv"] for values in result["slots"]]
     print(f"worst_error_slot = {errors.index(max(errors))}")
     print(f"worst_settle_slot = {settles.index(max(settles))}")
     print(f"max_error_mv = {max(errors):.4f}")
     print(f"settle_error_mv = {max(settles):.4f}")
+    print(f"settle_time_ns = {max(values['settle_time'] for values in result['slots']) * 1e9:.3f}")
     if result["presets"] is None:
         print("settling: no read and flip enables in the file, so preset_ns is not measured")
     else:

@@ -123,7 +123,7 @@ def main():
         print(f"carrier_{name}_bin = {carrier}")
         print(f"spur_{name}_bin = {spur}")
     worst = min(range(len(results)), key=lambda channel: results[channel][0])
-    print(f"sfdr_worst_db = {results[worst][0]:.3f}")
+    print(f"sfdr_min_db = {results[worst][0]:.3f}")
     print(f"worst_sfdr_channel = {worst}")
 
 

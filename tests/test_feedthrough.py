@@ -73,3 +73,31 @@ def test_garbled_record_fails(script):
     code, found, errors = script("feedthrough.py", CASES / "frame_garbled.dat", "--frames", 2, "--vdd", 1.2)
     assert code != 0 and "not numeric" in errors
     assert "error_mv" not in found
+
+
+def runs(folder, *moves):
+    """A steady run and one stepped run for each list of moves, each run one frame in a file of its own."""
+    paths = []
+    for index, shift in enumerate([None, *moves]):
+        spec = copy.deepcopy(PAIRS["held"])
+        if shift is not None:
+            spec["errors_mv"] = [error + move for error, move in zip(spec["errors_mv"], shift)]
+        paths.append(frames.write(folder / f"run{index}.dat", frames.frame(spec), COLUMNS))
+    return paths
+
+
+def test_separate_runs_in_both_orders(tmp_path, script):
+    early, late = (pair["moves_mv"] for pair in PAIRS["cases"])
+    for order in ([early, late], [late, early]):
+        code, found, errors = script("feedthrough.py", *runs(tmp_path, *order), "--vdd", 1.2)
+        assert code == 0, errors
+        assert found["error_mv"] == pytest.approx(1.9, abs=0.02)
+        assert found["worst_move_slot"] == 7
+        assert found["slot1_move_mv"] == pytest.approx(-0.7, abs=0.02)
+
+
+def test_separate_run_without_first_fails(tmp_path, script):
+    paths = runs(tmp_path, PAIRS["cases"][0]["moves_mv"])
+    code, found, errors = script("feedthrough.py", *paths, CASES / "frame_no_first.dat", "--vdd", 1.2)
+    assert code != 0 and "no column first" in errors
+    assert "error_mv" not in found

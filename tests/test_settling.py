@@ -124,3 +124,19 @@ def test_history_needs_repeated_levels(tmp_path, script):
     code, found, errors = script("settling.py", data, "--vdd", spec["vdd"])
     assert code == 0, errors
     assert "history_mv" not in found
+
+
+@pytest.mark.parametrize("late, early", [(5, 1), (1, 5)])
+def test_settle_time_takes_the_latest_slot(tmp_path, script, late, early):
+    spec = frames.case("frame_nominal.json")
+    spec["residuals_mv"] = [0.0] * 8
+    spec["residuals_mv"][late] = 2.0
+    spec["residuals_mv"][early] = -1.0
+    data = frames.write(tmp_path / "frame.dat", frames.frame(spec))
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"])
+    assert code == 0, errors
+
+    # The residual of r mV decays linearly over 60 ns from 120 ns into the slot
+    assert found[f"slot{late}_settle_time_ns"] == pytest.approx(120 + 60 * (1 - 1 / 4.0), abs=0.02)
+    assert found[f"slot{early}_settle_time_ns"] == pytest.approx(120 + 60 * (1 - 1 / 2.0), abs=0.02)
+    assert found["settle_time_ns"] == pytest.approx(165.0, abs=0.02)

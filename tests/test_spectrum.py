@@ -115,7 +115,7 @@ def test_worst_channel_in_both_orders(tmp_path, script, low, high):
     data = record(tmp_path / "record.dat", channels(**{f"ch{low}": spur(250, 55), f"ch{high}": spur(250, 65)}))
     code, found, errors = script("spectrum.py", data)
     assert code == 0, errors
-    assert found["sfdr_worst_db"] == pytest.approx(55, abs=0.1)
+    assert found["sfdr_min_db"] == pytest.approx(55, abs=0.1)
     assert found["worst_sfdr_channel"] == low
 
 
