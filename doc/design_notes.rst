@@ -24,11 +24,21 @@ Wide single-finger devices
 Low crossover when hot
    The first amplifier crossed over at only 10.3 MHz at ss, 1.08 V, 85 C with wcs capacitors, below the 12 MHz of the settling budget. The input pair was doubled to 8 um (120 uS at 27 C) and the nulling resistor raised to 5.2 kOhm to restore the margin.
 
-Open-loop gain below the 70 dB target
-   The amplifier gives 45 to 58 dB across the output range and corners, because the kit's NMOS has an intrinsic gain of about 35 to 45 even at 4 um, and the output sink cannot be cascoded within the 0.15 V swing. The transfer bench still meets its row with margin (0.08 mV against 1.5 mV at typical), since the error is mostly a gain error that the best-fit line removes. A cascoded input stage is the next step if the model's agreement needs more gain.
+Held noise with one fixed current
+   With every amplifier at 5 uA, a 0.7 pF Miller capacitor and a 5.2 kOhm nulling resistor, the noise bench gave 216, 198 and 249 uV at tt, slow and fast against the stretch row's 150 uV. The read loop's noise is set by the compensation capacitance with an excess factor near 2 from the weak-inversion mirror load, and the resistor added 68 uV. A strong-inversion load would cut the excess factor but costs the offset yield (the first stage's output would sit 0.2 to 0.4 V from the output device's gate). The fix is slot-ahead bias (next note), which pays for a larger Miller capacitor at a full current that only two cells draw at a time. Three attempts were made on the schematic, with the loop and noise benches at each corner (figures tt, slow, fast):
 
-Held noise above the stretch target
-   The noise bench gives 198 to 249 uV against 150 uV. Matching the mirror load's gate voltage to the output device keeps the load in weak inversion, so its transconductance is close to the input pair's and its noise nearly doubles the input-referred noise. The nulling resistor adds 68 uV. This is still open.
+   1. Miller capacitor 2.5 pF, 76 uA tail, input pair 60 um by 0.5 um, rppd 4 um: 137, 141 and 154 uV. The wide pair's gate lowered the feedback factor to 0.851 at fast, and the slow margin fell to 62.8 degrees.
+   2. Miller capacitor 3.0 pF, input pair 40 um by 0.35 um, rppd 3.5 um: 130, 131 and 146 uV, crossover 35 MHz at tt. An RC filter between the amplifier's bias diode and its tail and sink took only 1.8 uV off at fast, and a 12 um switch A lowered the feedback factor to 0.837, so neither was kept. A 3.5 pF capacitor gave 141 uV at fast but only a 30 MHz crossover.
+   3. Miller capacitor 3.3 pF, 84 uA tail, 164 uA sink, bias fingers 2 um long, rppd 3.2 um (0.89 kOhm): 127, 130 and 143 uV, the design that is kept. The stretch row is met at every corner, and the aim of 130 uV at tt and slow. At fast the output stage (49 uV), the read switches (about 30 uV) and kT/C (79 uV) leave about 100 uV for the part that falls with the Miller capacitor, so 130 uV there would need about 5 pF and about 1.4 mW.
+
+Slot-ahead bias
+   Each cell now runs at full current (15.9 uA into the amplifier's diode at tt, about 265 uA of amplifier supply) from one slot before its own to the end of its slot, and idles at 0.66 uA (about 15 uA of supply) otherwise, so at most two cells draw full current. spemux_bias gives each output one always-on mirror finger and twelve more behind a PMOS switch between the mirror and the shared cascode, which keeps the switch's edges off the cell's bias node. The flip delay's sink is one finger of the cell's diode, so the preset shortened with the full current from 43 ns to 23 ns at typical without a change to its ramp. The idle follower keeps 73 to 77 degrees of margin at the idle current and 98 to 103 degrees at full current (loop bench, schematic).
+
+Open-loop gain below the 70 dB target
+   The amplifier gives 46 to 55 dB across the output range and corners, because the kit's NMOS has an intrinsic gain of about 35 to 45 and the output sink cannot be cascoded within the 0.15 V swing. The transfer bench still meets its row with margin (0.15 mV at worst against 1.5 mV), since the error is mostly a gain error that the best-fit line removes.
+
+Tracking lag of S1
+   S1 was sized for 0.55 V, but its resistance peaks near 0.65 V. It is now a 7 um NMOS and a 14 um PMOS, 1.8 kOhm at its worst level at slow. The transfer bench prints the tracking lag of each level from S1's resistance, the source and the hold capacitor: 14.1 to 16.1 ns at slow, a spread of 2.0 ns against the 1 ns that the error budget allowed (0.2 mV between channels at 0.1 V/us). A gate held to 2 kOhm cannot get much below 1.6 ns there, because S1 is nearly off at mid-range at 1.08 V and -20 C. The spread is 0.88 ns at tt and 0.62 ns at fast.
 
 Benches
 -------
@@ -37,7 +47,10 @@ Batch mode runs the transient twice
    A deck with a .tran line and a control block that says run simulated twice, because batch mode runs the netlist's analyses again after the control block. The frame and feedthrough decks end their control blocks with quit.
 
 Reruns inside one deck
-   Running the feedthrough frames one after another with alterparam and reset in one ngspice session moved every settled output by about 20 mV in the second and third runs, while separate runs of the same frames differed by only 0.4 mV. The feedthrough bench now reads three frames in one transient, the first with steady taps.
+   Running the feedthrough frames one after another with alterparam and reset in one ngspice session moved every settled output by about 20 mV in the second and third runs. The three frames were then read in one transient of 10 us, which became the longest run of CI (18 to 20 minutes). The bench is now a command bench that writes one deck a frame (steady taps, steps apart, steps swapped) and runs the three side by side, each from reset with the same timing up to the step, so the steady frame is an exact reference.
+
+Floating line in the transfer bench's AC runs
+   With flip now coming from the flip delay, the transfer bench's operating point failed at the slow corner while the line floated through its 1 TOhm tie. The AC runs of the open-loop gain now put 1 GOhm on the line, and the transient keeps 1 TOhm. The deck prints ERROR if the operating point is not in track.
 
 DC path of the loop and noise benches
    Through 1 TOhm, the gate current of the input pair railed the amplifier. Through 100 MOhm, the subthreshold leakage of the open switch B at the fast corner (110 to 140 pA) moved the line by 11 mV. The benches use 10 MOhm, which is still a thousand times the hold capacitor's reactance at crossover, and fail when the DC output is more than 10 mV from its held level.
@@ -63,6 +76,15 @@ vlnggen library name
 Time unit
    Icarus warned that the RTL had no time unit, and Verilator needs one in every file or in none. Both RTL files carry a timescale.
 
+Clock-gating checks that OpenSTA does not infer
+   The gated CLK of the read enables reaches output ports rather than a register, so OpenSTA infers no clock-gating check on the eight read gates. flow/timing.tcl finds each gate where CLK meets an enable, reads from the Liberty function which CLK level opens it, and adds setup and hold checks with multicycle paths. It stops if a read port is not covered. On a copy with the read2_wrong_flop fault the gating setup slack reads -0.70 ns at slow and -0.41 ns at fast.
+
+Return of sample and busy at the end of a frame
+   The clear path from the CLK edge that ends slot 7 through held to sample and busy misses the 2 ns budget of the other outputs by about 0.32 ns at the slow library. It is bounded by 5 ns instead, because the return to track is followed by at least 400 ns of tracking before the next HOLD.
+
+Accuracy check of the logic bench at 5 MHz
+   The logic bench checks that its tolerance, derived from the model's fitted parameters, stays under a tenth of the channel spacing. With the fit of the first drawn pair taken at 2.5 MHz it failed at 5 MHz (7.69 mV against 5.71 mV), because that design left several millivolts of settling in a 100 ns slot. With the fit of the slot-ahead design the tolerance is 3.19 mV at both clock rates, and the check gates at both.
+
 Layout
 ------
 
@@ -76,7 +98,16 @@ EXTBlock missing over the nulling resistor
    Magic writes the rppd body on PolyRes (128/0) and only its heads on GatPoly, and it writes no EXTBlock. A first fix that grew only the GatPoly shapes left the body uncovered. scripts/add_extblock.py now covers both, and `make layout` runs it on the pair's GDS.
 
 Coupling between the two summing nets
-   The first capacitor row gave 10.2 fF from sum0 to sum1, because each TopMetal1 summing bus came within 1.7 um of the other cell's top plates. Each bus now keeps to the outer half of its band, which gives 8.2 fF. The rest is between neighbouring top plates 2.2 um apart, which the pair's 120 um width leaves no room to widen.
+   The first capacitor row gave 10.2 fF from sum0 to sum1, because each TopMetal1 summing bus came within 1.7 um of the other cell's top plates, and keeping each bus to the outer half of its band only brought it to 8.2 fF. The row is now redrawn. Each unit's top plate is contacted by a 2 um TopMetal1 strip down its middle (the generator's ccov option) in place of a full cover, so the two cells' strips stand 12.7 um apart, and each cell's bus keeps to its own side of the row with a 6 um gap to the units. A 0.5 um Metal2 strip tied to VSS runs along each tile edge beside the summing risers. The extraction of the pair now holds no capacitor between the two summing nets and none from either IN to a summing net, and 0.11 fF from each summing net to the partner's signal plate (1.28 fF before). Magic computes no coupling beyond 8 um, and the nearest features of the two summing nets are 8.2 um apart. The same row with narrower gaps extracted 0.38, 0.30 and 0.26 fF at 2.6, 4 and 5 um, so the coupling is about 0.2 fF, inside the 1 fF budget. Each summing net carries about 15 fF to VSS, twice as much as before, of which about 5.5 fF is the uncovered MIM plate that Magic counts against the substrate.
+
+Coupling between neighbouring pairs
+   Two tiles placed side by side at the 120 um pitch, extracted once outside CI with a throw-away script, gave 0.22 fF between the summing net of one pair's cell 1 and the next pair's cell 0 (0.65 fF before the edge shield), and the kit's DRC found nothing. The Miller capacitors of neighbouring tiles face each other 0.8 um apart, 3.1 fF between the amplifier outputs and 2.7 fF between the compensation nodes. Only the amplifier that reads drives these, and neither reaches a held summing net.
+
+Miller capacitor clipped by the generator
+   magic::gencell of cap_cmim silently clipped a side of 46.8 um to 30 um. The amplifier block calls the kit's own sg13g2::cap_cmim_draw instead, which the kit's DRC and LVS accept at 46.8 um.
+
+Metal2 notch that Magic reports
+   Magic reported one M2.e spacing where the amplifier's output wire passed 0.23 um from the last drain strip, which the kit's deck passed. The two shapes are one connected net, and the kit's deck applies that rule only between separate wires (a notch falls under the 0.21 um rule), which a small test layout confirmed. The output wire now stands 0.28 um clear of the strip, and Magic reports no rule.
 
 Stale blocks read back by Magic
    A rerun in a folder where an older top-cell .mag had been saved made Magic load that file, and the generated devices came out empty. `make layout` runs Magic in an emptied build/layout and writes only GDS.
@@ -85,7 +116,7 @@ Metal2 risers too close
    The first assembly ran 0.4 um risers from the switch block's vcm and sample stubs, which stand 0.6 um apart, and Magic reported M2.b. The risers of the pair are 0.3 um wide.
 
 Droop through the neighbour's summing net
-   On the extracted pair the droop bench reads 0.49 mV at the fast corner against 0.13 mV on the schematic. When S1 and S2 open, their charge drops both plates of a cell holding 0.15 V by about 170 mV, so the signal plate falls to about -0.02 V. S1's NMOS then conducts below threshold and the pair of plates drifts back up by about 160 mV over the next 1.7 us, while the held difference barely moves. Each summing net sees 8.2 fF of the other cell's summing net, so the neighbour's drift moves a cell that is read late by about 0.5 mV against one read early. Spacing the capacitor units 4 um apart instead of 1.8 um cut that coupling only to 6.2 fF in a trial extraction of the row, since most of it comes from the summing buses, and would have widened the tile beyond the amplifiers, so the row was kept. The droop row is still met at every corner and crossing (0.41 mV at the worst crossing).
+   On the first drawn pair the droop bench read 0.49 mV at the fast corner against 0.13 mV on the schematic. When S1 and S2 open, their charge drops both plates of a cell holding 0.15 V by about 170 mV, so the signal plate falls to about -0.02 V. S1's NMOS then conducts below threshold and the plates drift back up by about 160 mV over the next 1.7 us, while the held difference barely moves. Each summing net saw 8.2 fF of the other cell's summing net, so the neighbour's drift moved a cell that is read late by about 0.5 mV against one read early. Spacing the capacitor units 4 um apart only cut that coupling to 6.2 fF in a trial extraction, since most of it came from the summing buses. The redrawn row (see the note on coupling between the two summing nets) and the narrower NMOS of S1 remove the path.
 
 Model
 -----
