@@ -1,7 +1,7 @@
 Spemux datasheet
 ================
 
-Spemux samples eight analog inputs at one instant and then reads them, one at a time, onto a single line that drives your ADC's 2 pF sampling capacitor. A rising edge of HOLD samples every channel. The sequencer then reads one channel on each CLK edge, so at 2.5 MHz the eight channels take 1.6 us, each settled to 1 mV of its final value 150 ns into its 200 ns slot. Spemux is built on IHP SG13G2 with sg13_lv devices only and runs from one supply of 1.08 to 1.32 V.
+Spemux samples eight analog inputs at one instant and then reads them, one at a time, onto a single line that drives your ADC's 2 pF sampling capacitor. A rising edge of HOLD samples every channel. The sequencer then reads one channel on each CLK edge, so at 2.5 MHz the eight channels take 1.6 us, each settled to 1 mV of its final value 150 ns into its 200 ns slot. With CLK at 5 MHz the same frame runs at 10 MS/s. Spemux is built on IHP SG13G2 with sg13_lv devices only and runs from one supply of 1.08 to 1.32 V.
 
 Each channel is a flip-around sample-and-hold cell with its own two-stage Miller amplifier, after the multiplexer in "Low Power, High Dynamic Range Analogue Multiplexer for Multi-Channel Parallel Recording of Neuronal Signals Using Multi-Electrode Arrays" (sections II.A and II.B). In track, the cell's 1 pF hold capacitor follows its input. On HOLD, the summing plate is released first, which is the sampling instant. When its slot comes, the cell flips the capacitor around its amplifier and drives the line to the held level.
 
@@ -12,8 +12,9 @@ Block diagram
 
     IN0..IN7 ──► spemux_cell ×8 (four drawn pairs) ──► OUT, the line
     VCM ───────► summing plates and amplifier inputs
-    IBIAS ─────► spemux_bias ── 5 uA to each cell
+    IBIAS ─────► spemux_bias ── 0.66 uA idle or 16 uA full to each cell
     CLK HOLD RESET ──► input buffers ──► spemux_sequencer ──► sample, track, read0..7, flip0..7
+                                          spemux_sequencer ──► boost0..7 into spemux_bias
                                           spemux_sequencer ──► BUSY, FIRST
 
 Pins
@@ -44,7 +45,7 @@ Pins
      - a current source into the NMOS diode of the bias block
    * - CLK
      - digital input
-     - 2.5 MHz
+     - 2.5 MHz, or 5 MHz for 10 MS/s
      - your ADC's conversion clock; each edge starts a slot
    * - HOLD
      - digital input
@@ -74,15 +75,22 @@ A frame starts on a rising edge of HOLD. Slot 0 starts on a rising CLK edge two 
 
 You must take the channel order from FIRST. Count CLK edges from the one that ends the slot in which FIRST was high, not from HOLD or BUSY, because the latency from HOLD to slot 0 varies by one period. The value of a slot is the line just before the CLK edge that ends it. Convert there, or anywhere after 150 ns into the slot.
 
-Each slot opens with the cell's amplifier as a follower, which drives the line to VCM for about 43 ns at typical (39 to 51 ns over the corners) before the capacitor is flipped. The line therefore dips to VCM at the start of every slot, whatever the previous channel held.
+Each slot opens with the cell's amplifier as a follower, which drives the line to VCM for about 23.7 ns at typical (21.2 to 28.2 ns over the corners) before the capacitor is flipped. The line therefore dips to VCM at the start of every slot, whatever the previous channel held.
 
 OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM and keeps whatever charge your ADC leaves on it. An ADC that samples outside BUSY reads an undefined level.
 
-Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz, which leaves every input at least 400 ns of track. A HOLD edge during a frame is ignored, and so is one in the half period after BUSY falls, because the end-of-frame clear is still asserted then. HOLD has no minimum width, and a HOLD level left high after a frame starts nothing. RESET clears the sequencer at once and leaves the cells tracking. A frame cut by RESET delivers only the slots before it, and you must discard them.
+Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz and 1.8 us apart at 5 MHz, which leaves every input at least 400 ns of track. A HOLD edge during a frame is ignored, and so is one in the half period after BUSY falls, because the end-of-frame clear is still asserted then. HOLD has no minimum width, and a HOLD level left high after a frame starts nothing. RESET clears the sequencer at once and leaves the cells tracking. A frame cut by RESET delivers only the slots before it, and you must discard them.
 
 .. figure:: frame_tt.png
 
-   One frame at typical, from the frame bench on the extracted pairs with the sequencer acting (the clean-clone run of `make check` that the README's results come from, plotted by `make frame-plot`). The line presets to VCM at the start of each slot and then settles to the channel's level.
+   One frame at typical, from the frame bench on the extracted pairs with the sequencer acting (a run of `make frame-plot`, which runs the same bench as `make check` at typical). The line presets to VCM at the start of each slot and then settles to the channel's level.
+
+Slot-ahead bias and 10 MS/s
+---------------------------
+
+Only the cell that drives the line needs a fast amplifier. Each amplifier therefore runs at its full current, 16 uA into its bias diode at typical, from one slot before its own slot to the end of it, and idles at 0.66 uA otherwise, enough to hold its follower at VCM. The sequencer gives each cell its enable (boost0 to boost7) straight from the slot flop that is set one slot ahead, and cell 0's from the flop that starts slot 0, half a period before it. At most two cells run at full current at any time, so the power is nearly the same at 5 and 10 MS/s. The cell's bias settles in the slot ahead, and the line preset, timed from the same bias, shortens with it.
+
+At 10 MS/s you clock CLK at 5 MHz. Each slot is then 100 ns, and the line is within 1 mV of its final value 75 ns into the slot. Slot 0 starts 400 to 600 ns after HOLD, the readout takes 0.8 us and the frame at most 1.4 us, so HOLD edges must be at least 1.8 us apart. The boost enables and the timing are the same at both rates, and nothing else in the IP changes.
 
 Timing
 ------
@@ -94,28 +102,34 @@ Timing
      - value
      - condition
    * - CLK frequency
-     - 2.5 MHz
-     - each slot 200 ns
+     - 2.5 MHz (5 MHz)
+     - each slot 200 ns (100 ns)
    * - HOLD to the start of slot 0
      - 2 to 3 CLK periods
      - depends on the phase of HOLD against CLK
    * - HOLD spacing
-     - 3.2 us or more
+     - 3.2 us (1.8 us) or more
      - rising edge to rising edge
    * - frame, HOLD to the end of slot 7
-     - 2.4 to 2.8 us
+     - 2.4 to 2.8 us (1.2 to 1.4 us)
      -
+   * - full current of a cell
+     - from one slot before its slot to the end of it
+     - boost enable of the sequencer
    * - line preset at the start of a slot
-     - 43 ns typical, 39 to 51 ns over the corners
-     - model bench fits (extracted pair)
-   * - OUT within 1 mV of its final value
-     - 150 ns into the slot
-     - every corner, frame bench (extracted pairs)
+     - 23.7 ns typical, 21.2 to 28.2 ns over the corners
+     - model run (extracted pair)
+   * - worst slot's time to within 1 mV for good, at 2.5 MHz
+     - 71.6 ns typical, 66.0 ns slow, 70.0 ns fast
+     - CI, frame (extracted pairs)
+   * - the same at 5 MHz
+     - 68.5 ns typical, 66.5 ns slow, 67.5 ns fast
+     - CI, frame (extracted pairs)
 
 Electrical characteristics
 --------------------------
 
-The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The source column says what produced each figure. "CI" is the clean-clone run of `make check` whose values the README lists. "Model run" is `make model-run`, which runs the model bench at the three corners on the extracted pair. "Transfer run" is `signoff sim signoff/spemux.toml transfer --corner tt,slow,fast`, one schematic cell on a loaded line. "Extracted" means the four pairs are the netlist extracted from the drawn pair, "schematic" means one cell with estimated wiring, and "model" means the real-number model.
+The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The source column says what produced each figure. "CI" is the clean-clone run of `make check` whose values the README lists. "Model run" is `make model-run`, which runs the model bench at the three corners on the extracted pair. "Extracted" means the four pairs are the netlist extracted from the drawn pair, "schematic" means one cell with estimated wiring, and "model" means the real-number model. Every figure is at 2.5 MHz unless the row says 10 MS/s.
 
 .. list-table::
    :header-rows: 1
@@ -127,94 +141,128 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      - limit
      - source
    * - largest error of a slot, any input
-     - 3.35 mV
-     - 2.91 mV
-     - 3.43 mV
+     - 4.30 mV
+     - 3.61 mV
+     - 4.56 mV
      - 10 mV
      - CI, frame, extracted
    * - amplifier offset, follower level less VCM
-     - 0.87 mV
-     - 0.62 mV
-     - 1.40 mV
+     - 0.717 mV
+     - 0.099 mV
+     - 1.32 mV
      -
      - model run, extracted
-   * - static error (OUT less input), 0.15 to 0.95 V
-     - -0.8 to 2.5 mV
+   * - systematic offset of the follower at full current
+     - 0.436 mV
+     - -0.171 mV
+     - 1.10 mV
      -
-     -
-     -
-     - model run, extracted (see the curve below)
-   * - gain error
-     - -0.15 %
-     - -0.17 %
-     - -0.15 %
-     -
-     - transfer run, schematic
+     - CI, loop, schematic
    * - transfer error, distance from the best-fit line
-     - 0.075 mV
-     - 0.062 mV
-     - 0.096 mV
+     - 0.072 mV
+     - 0.057 mV
+     - 0.147 mV
      - 1.5 mV
      - CI, transfer, schematic
+   * - open-loop gain at 0.95 V
+     - 51.7 dB
+     - 45.9 dB
+     - 54.0 dB
+     -
+     - CI, transfer, schematic
+   * - tracking lag, spread over 0.15 to 0.95 V
+     - 0.878 ns
+     - 2.00 ns
+     - 0.618 ns
+     -
+     - CI, transfer, schematic
    * - settling error 150 ns into a slot, 0.8 V between neighbours
-     - 0.155 mV
-     - 0.384 mV
-     - 0.181 mV
+     - 0.035 mV
+     - 0.029 mV
+     - 0.040 mV
      - 1 mV
      - CI, frame, extracted
+   * - settling error 75 ns into a slot at 10 MS/s
+     - 0.655 mV
+     - 0.488 mV
+     - 0.559 mV
+     - 1 mV (stretch)
+     - CI, frame at 5 MHz, extracted
    * - feedthrough of a 0.4 V input step in hold
-     - 0.085 mV
-     - 0.075 mV
-     - 0.345 mV
+     - 0.014 mV
+     - 0.012 mV
+     - 0.051 mV
      - 1 mV
      - CI, feedthrough, extracted
    * - droop over a 1.6 us frame
      -
      -
-     - 0.493 mV
+     - 0.070 mV
      - 0.5 mV
      - CI, droop, extracted
    * - phase margin of the read loop, worst of 0.15, 0.55, 0.95 V and the preset
-     - 68.8 deg
-     - 67.5 deg
-     - 67.9 deg
+     - 72.7 deg
+     - 70.0 deg
+     - 72.9 deg
      - 55 deg
      - CI, loop, schematic
-   * - power, whole frame, bias included
-     - 0.96 mW
+   * - phase margin of the idle follower at the idle current
+     - 75.0 deg
+     - 76.5 deg
+     - 73.0 deg
+     -
+     - CI, loop, schematic
+   * - read loop crossover at 0.55 V
+     - 34.9 MHz
+     - 31.3 MHz
+     - 34.6 MHz
+     -
+     - CI, loop, schematic
+   * - power at 5 MS/s, whole frame, bias included
+     - 0.528 mW
      -
      -
      - 1.6 mW
      - CI, frame, extracted
+   * - power at 10 MS/s
+     - 0.538 mW
+     -
+     -
+     - 1.6 mW
+     - CI, frame at 5 MHz, extracted
    * - held noise, estimate from .noise and kT/C
-     - 216 uV
-     - 198 uV
-     - 249 uV
-     - 150 uV (stretch, not met)
+     - 127.3 uV
+     - 129.7 uV
+     - 142.7 uV
+     - 150 uV (stretch)
      - CI, noise, schematic
-   * - SFDR of a channel read first in its pair (IN0, IN2, IN4, IN6)
-     - 55.0 dB
-     - 57.3 dB
-     - 57.9 dB
+   * - feedback factor of the read loop at 0.55 V
+     - 0.890
+     - 0.910
+     - 0.875
+     -
+     - CI, noise, schematic
+   * - lowest SFDR of the eight channels
+     - 74.5 dB
+     - 73.3 dB
+     - 73.3 dB
      -
      - model run, model
-   * - SFDR of a channel read second in its pair (IN1, IN3, IN5, IN7)
-     - 67.4 dB
-     - 69.8 dB
-     - 65.2 dB
+   * - offset yield, 40 mismatch samples within 10 mV
      -
-     - model run, model
+     - 40 of 40
+     -
+     - 38 of 40
+     - CI, offset, schematic
 
-The held noise is an estimate, because ngspice has no periodic noise analysis. It adds the kT/C noise of the hold capacitor, over the loop's feedback factor, to the .noise of the read loop biased as in a slot.
+The held noise is an estimate, because ngspice has no periodic noise analysis. It adds the kT/C noise of the hold capacitor, over the loop's feedback factor, to the .noise of the read loop biased at full current as in a slot. At typical and 0.55 V the noise bench splits it into the input pair (46.9 uV), the mirror load (56.0 uV), the output stage (39.8 uV), the nulling resistor (37.2 uV) and kT/C (68.2 uV).
 
-The SFDR comes from the model's long record: 4096 frames at the minimum HOLD spacing, with a coherent sine of 0.39 V amplitude about 0.55 V on every channel, each at its own frequency, converted at the end of each slot. No window is applied, since the record is coherent. The channels of a pair differ because of crosstalk between the two cells of a drawn pair (next section).
+The SFDR comes from the model's long record: 4096 frames at the minimum HOLD spacing, with a coherent sine of 0.39 V amplitude about 0.55 V on every channel, each at its own frequency, converted at the end of each slot. No window is applied, since the record is coherent. The two cells of a pair differ (next section).
 
 Crosstalk within a pair
 -----------------------
 
-The two cells of each drawn pair (IN0 and IN1, IN2 and IN3, and so on) couple through about 8 fF between their summing nets. The cell read first in the pair carries about 1.7 mV of error per volt of its partner's level at typical, so a full-scale tone on one channel appears on its partner at about -55 dBc. The cell read second sees a nearly constant shift of -1.1 to -1.6 mV. Each pair is extracted alone, so coupling between neighbouring pairs is not in these figures.
-
-The coupling also drifts for some 300 ns after the sampling edge, because the plates of a cell that holds a level near 0.15 V are pushed below ground by the switches' charge and drift back. That drift is what the droop row measures at the fast corner.
+The two summing nets of a drawn pair are kept apart by the layout: each cell's summing bus runs on its own side of the capacitor row, the top plates are contacted by narrow strips far from the other cell's, and a grounded strip runs along each tile edge. The extraction finds no capacitance between the two summing nets (Magic's extraction counts none beyond 8 um, and narrower trial gaps put it near 0.2 fF) and 0.11 fF from each summing net to its partner's signal plate. The model bench fits 0.075 mV per volt of the partner's level into the cell read first and 0.184 mV per volt into the cell read second at typical, so a full-scale tone on one channel appears on its partner about 74 dB down or lower. Coupling between neighbouring pairs is not in these figures, because each pair is extracted alone. A trial extraction of two tiles side by side gave 0.22 fF between the summing nets across the tile boundary.
 
 Curves
 ------
@@ -225,22 +273,22 @@ Curves
 
 .. figure:: static_error_tt.png
 
-   OUT less the input at the nine levels of the model bench's judged runs at typical, read 0.9 us into the hold, for the extracted pair and the model. The two cells of the pair sit about 2 mV apart, which is their crosstalk. Plotted by `make datasheet-plots` from the model run.
+   OUT less the input at the nine levels of the model bench's judged runs at typical, read 0.9 us into the hold, for the extracted pair and the model. The error falls with the level, which is the pedestal of the sampling switches, and the two cells of the pair agree within a few tenths of a millivolt. Plotted by `make datasheet-plots` from the model run.
 
 .. figure:: spectrum_tt.png
 
-   Spectrum of IN0 in the model's long record at typical. The largest spur is IN1's tone, through the pair's crosstalk. Plotted by `make datasheet-plots` from the model run.
+   Spectrum of IN0 in the model's long record at typical. The largest spur is IN0's own second harmonic, from the level dependence of the pedestal. On IN1, the cell read second, the largest spur is IN0's tone, 74.5 dB down. Plotted by `make datasheet-plots` from the model run.
 
 .. figure:: spemux_pair.png
 
-   The drawn pair, 120 um by 99.3 um, which repeats four times along the line. Written by `make layout-plot` from the GDS that `make layout` draws.
+   The drawn pair, 120 um by 135.4 um, which repeats four times along the line. Written by `make layout-plot` from the GDS that `make layout` draws.
 
 Real-number model
 -----------------
 
 model/spemux_model.sv is a real-number SystemVerilog model of the eight cells and the line, for system simulations and long records. It runs in Icarus. Each cell holds its input at the falling edge of sample, plus the offset, a pedestal that depends on its level and the crosstalk of its pair partner, and loses charge at the droop rate. In its slot the line moves toward VCM at the follower's slew rates for the preset time, then slews toward the held value at the read loop's rates and settles exponentially. The model computes the line in closed form at each event, and `line_at(t)` gives it at any time. Its output keeps its last value between slots.
 
-The model bench (`model` in signoff/spemux.toml) fits the parameters to transient runs of the extracted pair on its loaded line, and judges the model at the nine levels 0.15 to 0.95 V against other transient runs that the fit does not use, read later in the hold and against other partners. The runs go side by side, each on its own core. model/spemux_model_fit.svh holds the typical fit, written by `make model-fit`.
+The model bench (`model` in signoff/spemux.toml) fits the parameters to transient runs of the extracted pair on its loaded line, and judges the model at the nine levels 0.15 to 0.95 V against other transient runs that the fit does not use, read later in the hold and against other partners. The runs go side by side, each on its own core. model/spemux_model_fit.svh holds the typical fit, written by `make model-fit`. Each cell of the pair is raised to full current one slot before its read, as the sequencer does.
 
 .. list-table::
    :header-rows: 1
@@ -250,52 +298,54 @@ The model bench (`model` in signoff/spemux.toml) fits the parameters to transien
      - slow
      - fast
    * - offset
-     - 0.87 mV
-     - 0.62 mV
-     - 1.40 mV
+     - 0.717 mV
+     - 0.099 mV
+     - 1.32 mV
    * - pedestal at 0.15 and 0.95 V
-     - 1.94 and -0.29 mV
-     - 1.38 and -0.89 mV
-     - 1.86 and -0.90 mV
+     - 1.83 and -1.09 mV
+     - 1.67 and -1.27 mV
+     - 1.31 and -1.86 mV
    * - crosstalk into the cell read first, partner at 0.15 and 0.95 V
-     - 0.53 and -0.82 mV
-     - 0.60 and -0.52 mV
-     - -0.76 and -1.21 mV
+     - 0.057 and 0.060 mV
+     - 0.060 and 0.070 mV
+     - 0.025 and 0.040 mV
    * - crosstalk into the cell read second, partner at 0.15 and 0.95 V
-     - -1.65 and -1.47 mV
-     - -1.14 and -0.98 mV
-     - -2.26 and -2.08 mV
+     - -0.543 and -0.396 mV
+     - -0.419 and -0.254 mV
+     - -0.666 and -0.487 mV
    * - preset
-     - 43.4 ns
-     - 50.4 ns
-     - 39.5 ns
+     - 23.7 ns
+     - 28.2 ns
+     - 21.2 ns
    * - slew of the follower, rising and falling
-     - 166 and 26 V/us
-     - 84 and 22 V/us
-     - 181 and 29 V/us
+     - 239.6 and 46.5 V/us
+     - 88.8 and 30.3 V/us
+     - 306.9 and 56.4 V/us
    * - slew of the read loop, rising and falling
-     - 14.9 and 14.8 V/us
-     - 15.3 and 13.1 V/us
-     - 15.2 and 16.7 V/us
+     - 19.1 and 21.5 V/us
+     - 18.4 and 19.8 V/us
+     - 21.1 and 24.4 V/us
    * - settling time constant
-     - 7.4 ns
-     - 8.9 ns
-     - 8.3 ns
+     - 3.63 ns
+     - 6.20 ns
+     - 3.48 ns
    * - droop
-     - -0.002 mV/us
-     - -0.001 mV/us
-     - -0.099 mV/us
+     - -0.00014 mV/us
+     - 0.00008 mV/us
+     - -0.076 mV/us
    * - largest difference from the transistors, nine levels
-     - 0.27 mV
-     - 0.21 mV
-     - 0.29 mV
+     - 0.222 mV
+     - 0.253 mV
+     - 0.220 mV
 
-The specification holds the agreement to 0.5 mV at typical. The pedestal and crosstalk are fitted at 0.15, 0.35, 0.55, 0.75 and 0.95 V with the crosstalk of a mid-range partner into the cell read first taken as zero, and the model interpolates linearly between them. The droop is taken at mid-range, so the model leaves out the drift of the crosstalk described above, which reaches about 0.35 mV at typical between 100 and 900 ns into the hold. It also leaves out the tracking lag of the input, a delay of about 12 ns common to all channels.
+The specification holds the agreement to 0.5 mV at typical. The pedestal and crosstalk are fitted at 0.15, 0.35, 0.55, 0.75 and 0.95 V with the crosstalk of a mid-range partner into the cell read first taken as zero, and the model interpolates linearly between them. The droop is taken at mid-range. The model takes no bias state, because every read happens at full current. It also leaves out the tracking lag of the input, a delay of about 12 ns common to all channels.
 
 Sequencer
 ---------
 
-rtl/spemux_sequencer.sv is synthesisable SystemVerilog. It acts in the frame bench through ngspice's d_cosim with Verilator, and goes through the kit's stock OpenROAD flow for sg13g2_stdcell by flow/run.sh (`make flow`). The flow is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate on cells and nets, one corner at a time, on the routed block with the flow's own extraction, which has one nominal RC set for both corners.
+rtl/spemux_sequencer.sv is synthesisable SystemVerilog. It acts in the frame bench through ngspice's d_cosim with Verilator, and goes through the kit's stock OpenROAD flow for sg13g2_stdcell by flow/run.sh (`make flow`). The flow is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate on cells and nets, one corner at a time, on the routed block with the flow's own extraction, which has one nominal RC set for both corners. The boost enables are flop outputs and are constrained like the read enables.
+
+The read enables are CLK gated, and OpenSTA infers no clock-gating check where the gated clock reaches an output port. flow/timing.tcl therefore finds each of the eight gates, adds setup and hold checks on its enable against the CLK level that opens it, and times the end-of-frame clear from the CLK edge that ends slot 7 to sample and busy. Both are included in the worst slacks below and printed on their own. The return of sample and busy at the end of a frame is held to 5 ns, not the 2 ns of the other outputs, because at least 400 ns of tracking follow it before the next HOLD.
 
 .. list-table::
    :header-rows: 1
@@ -304,16 +354,22 @@ rtl/spemux_sequencer.sv is synthesisable SystemVerilog. It acts in the frame ben
      - value
      - source
    * - worst setup slack, slow and fast
-     - 0.71 ns
+     - 0.667 ns
      - CI, flow, routed block
    * - worst hold slack, slow and fast
-     - 0.12 ns
+     - 0.114 ns
+     - CI, flow, routed block
+   * - clock-gating setup and hold slack of the read enables
+     - 199.3 and 0.114 ns
+     - CI, flow, routed block
+   * - end-of-frame clear, setup and hold slack
+     - 2.68 and 0.724 ns
      - CI, flow, routed block
    * - routing and antenna violations
      - 0
      - CI, flow, routed block
    * - standard cells, fill left out
-     - 58
+     - 66
      - CI, flow, routed block
 
-The logic bench (`make logic`) runs the sequencer's own test and a bench around the model that converts every slot as an ADC would, from CLK and FIRST, and discards a frame cut by RESET, through HOLD widths, HOLD during a frame, HOLD at its minimum spacing on both sides of both CLK edges, and RESET in mid-frame with HOLD high. In the CI run, both reported no failure and no unknown output. The sequencer's test also keeps one case with HOLD edges 2 ns inside the minimum spacing, which is outside the pin rules and is reported on its own.
+The logic bench (`make logic`) runs the sequencer's own test and a bench around the model that converts every slot as an ADC would, from CLK and FIRST, and discards a frame cut by RESET, through HOLD widths, HOLD during a frame, HOLD at its minimum spacing on both sides of both CLK edges, and RESET in mid-frame with HOLD high. Both run with CLK at 2.5 and at 5 MHz, and both check every edge of the boost enables: each rises exactly one slot before its read, falls as its slot ends, never more than two are high, and none is high outside a frame. In the CI run, both reported no failure and no unknown output. The sequencer's test also keeps one case with HOLD edges 2 ns inside the minimum spacing, which is outside the pin rules and is reported on its own.

@@ -52,6 +52,9 @@ Reruns inside one deck
 Floating line in the transfer bench's AC runs
    With flip now coming from the flip delay, the transfer bench's operating point failed at the slow corner while the line floated through its 1 TOhm tie. The AC runs of the open-loop gain now put 1 GOhm on the line, and the transient keeps 1 TOhm. The deck prints ERROR if the operating point is not in track.
 
+Runs killed by the half-hour limit
+   The first clean-clone run of the slot-ahead design shared the machine with the crossings run, and signoff stopped every frame and feedthrough run after 30 minutes, so the rows were not measured. The extracted pair now holds 653 devices, about twice as many as before, and a frame of the whole core with fourteen simulations on eight cores took 26 minutes. The frame, feedthrough and model benches now allow an hour a run (minutes = 60), and the clean-clone run was made again with nothing else on the machine.
+
 DC path of the loop and noise benches
    Through 1 TOhm, the gate current of the input pair railed the amplifier. Through 100 MOhm, the subthreshold leakage of the open switch B at the fast corner (110 to 140 pA) moved the line by 11 mV. The benches use 10 MOhm, which is still a thousand times the hold capacitor's reactance at crossover, and fail when the DC output is more than 10 mV from its held level.
 

@@ -174,7 +174,7 @@ The landed design was run again in a clean clone, read as netlists, layout and f
    * - R24
      - Held noise missed its stretch row at every corner (216, 198, 249 uV), with no recorded attempt. The 0.7 pF compensation, an excess factor near 2 from the weak-inversion mirror load and 68 uV from the nulling resistor set it.
      - medium (stretch)
-     - A 3.1 pF Miller capacitor, the first stage's transconductance raised with a wider and shorter input pair, and a shorter nulling resistor, paid for by slot-ahead bias. The attempts are recorded in the design notes.
+     - A 3.3 pF Miller capacitor, the first stage's transconductance raised with a wider and shorter input pair, and a shorter nulling resistor, paid for by slot-ahead bias. The attempts are recorded in the design notes.
      - noise bench at every corner, printing each contributor (stretch row held_noise).
    * - R25
      - The 10 MS/s stretch row missed by two orders (111 mV at 75 ns). The slot's timeline at 5 MS/s could not fit 75 ns.

@@ -2,14 +2,15 @@
 
 Spemux is an eight-channel simultaneous sample-and-hold multiplexer for the telemetry ADC of a multi-phase power-management chip, on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. A rising edge of HOLD samples all eight taps at one instant. The cells are then read one at a time onto a single line, the ADC's 2 pF sampling capacitor, one channel on each CLK edge at 5 MS/s, each settled to 1 mV.
 
-Each channel is a flip-around sample-and-hold cell with its own two-stage Miller amplifier, after the multiplexer in "Low Power, High Dynamic Range Analogue Multiplexer for Multi-Channel Parallel Recording of Neuronal Signals Using Multi-Electrode Arrays" (sections II.A and II.B), moved to a 1.2 V supply and an amplifier input fixed at VCM. A SystemVerilog sequencer opens the sampling switches on HOLD and walks one read enable through the cells on both clock edges, so the line changes channel only on a clock edge.
+Each channel is a flip-around sample-and-hold cell with its own two-stage Miller amplifier, after the multiplexer in "Low Power, High Dynamic Range Analogue Multiplexer for Multi-Channel Parallel Recording of Neuronal Signals Using Multi-Electrode Arrays" (sections II.A and II.B), moved to a 1.2 V supply and an amplifier input fixed at VCM. A SystemVerilog sequencer opens the sampling switches on HOLD and walks one read enable through the cells on both clock edges, so the line changes channel only on a clock edge. Each amplifier runs at full current only in its own slot and the slot before it, and idles otherwise, so one design meets 5 MS/s and 10 MS/s (CLK at 5 MHz) at about half a milliwatt.
 
 ```
  IN0..IN7 (10 kOhm) ──► spemux_cell ×8 (as 4 × spemux_pair) ──► OUT, the line (2 pF)
  VCM ───────────────► summing plates and amplifier inputs
- IBIAS 10 uA ──► spemux_bias ── 8 × 5 uA ──► one per cell
+ IBIAS 10 uA ──► spemux_bias ── 8 × (0.66 uA idle or 16 uA full) ──► one per cell
  CLK HOLD RESET ──► spemux_buffer ──► spemux_sequencer (d_cosim) ──► spemux_buffer, spemux_delay,
                                                                       spemux_flipdelay ──► sample, track, read, flip
+ spemux_sequencer ──► boost0..7 ──► spemux_bias
  spemux_sequencer ──► BUSY, FIRST
 ```
 
@@ -17,43 +18,46 @@ The datasheet, doc/datasheet.rst, tells you how to use the IP: pins, frame timin
 
 ## Results
 
-Every figure below comes from a run of `make check` in a clean clone (the whole of `.ci/run`), which left them in build/signoff/spemux/spec/values.csv and build/signoff/spemux_pair/spec/values.csv. A second clean-clone run of the present tree gave the same figures. The netlist column says what the bench simulated. "Extracted" means the four pairs are the netlist that signoff extracts from the drawn pair, while the bias, buffers and delays stay schematic; the run's cells.spice begins with "spemux_pair, extracted by Magic". "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+Every figure below comes from one run of `make check` in a clean clone (the whole of `.ci/run`), which left them in build/signoff/spemux/spec/values.csv and build/signoff/spemux_pair/spec/values.csv. The netlist column says what the bench simulated. "Extracted" means the four pairs are the netlist that signoff extracts from the drawn pair, while the bias, buffers and delays stay schematic; the run's cells.spice begins with "spemux_pair, extracted by Magic". "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | bench | netlist |
 |---|---|---|---|---|---|---|
-| function, largest slot error | 10 mV | 3.35 mV | 2.91 mV | 3.43 mV | frame | extracted |
-| settling, 150 ns into the slot | 1 mV | 0.155 mV | 0.384 mV | 0.181 mV | frame | extracted |
-| settling at ss, 85 C, 1.08 V, own row | 1 mV | | 0.673 mV | | frame | extracted |
-| power | 1.6 mW | 0.96 mW | | | frame | extracted |
-| history, own row | 1 mV | 0.036 mV | 0.004 mV | 0.093 mV | frame | extracted |
-| history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.124 mV | frame | extracted |
-| feedthrough, largest move of a read output | 1 mV | 0.085 mV | 0.075 mV | 0.345 mV | feedthrough | extracted |
-| hold droop over 1.6 us | 0.5 mV | | | 0.493 mV | droop | extracted |
-| pair settling, the pair alone | 1 mV | 0.154 mV | 0.323 mV | 0.198 mV | pair | extracted |
-| transfer, distance from the best-fit line | 1.5 mV | 0.075 mV | 0.062 mV | 0.096 mV | transfer | schematic |
+| function, largest slot error | 10 mV | 4.30 mV | 3.61 mV | 4.56 mV | frame | extracted |
+| settling, 150 ns into the slot | 1 mV | 0.035 mV | 0.029 mV | 0.040 mV | frame | extracted |
+| settling at ss, 85 C, 1.08 V, own row | 1 mV | | 0.037 mV | | frame | extracted |
+| settling at 10 MS/s, 75 ns into the slot (stretch, and own rows at slow and fast) | 1 mV | 0.655 mV | 0.488 mV | 0.559 mV | frame at 5 MHz | extracted |
+| power at 5 MS/s | 1.6 mW | 0.528 mW | | | frame | extracted |
+| power at 10 MS/s, own row | 1.6 mW | 0.538 mW | | | frame at 5 MHz | extracted |
+| history, own row | 1 mV | 0.096 mV | 0.066 mV | 0.071 mV | frame | extracted |
+| history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.136 mV | frame | extracted |
+| feedthrough, largest move of a read output | 1 mV | 0.014 mV | 0.012 mV | 0.051 mV | feedthrough | extracted |
+| hold droop over 1.6 us (and own row at half of it) | 0.5 mV (0.25 mV) | | | 0.070 mV | droop | extracted |
+| pair settling, the pair alone | 1 mV | 0.004 mV | 0.003 mV | 0.016 mV | pair | extracted |
+| transfer, distance from the best-fit line | 1.5 mV | 0.072 mV | 0.057 mV | 0.147 mV | transfer | schematic |
 | offset yield, 40 mismatch samples within 10 mV | 38 of 40 | | 40 of 40 | | offset | schematic |
-| phase margin, worst of read and preset | 55 deg | 68.8 deg | 67.5 deg | 67.9 deg | loop | schematic |
-| held noise, estimate (stretch) | 150 uV | 216 uV | 198 uV | 249 uV | noise | schematic |
-| settling at 10 MS/s, 75 ns into the slot (stretch) | 1 mV | 111 mV | | | frame at 5 MHz | extracted |
-| model agreement, nine levels | 0.5 mV | 0.27 mV | | | model | extracted and model |
-| line preset that the model fits, own row | 30 to 50 ns | 43.4 ns | | | model | extracted |
+| phase margin, worst of read and preset | 55 deg | 72.7 deg | 70.0 deg | 72.9 deg | loop | schematic |
+| held noise, estimate (stretch) | 150 uV | 127.3 uV | 129.7 uV | 142.7 uV | noise | schematic |
+| model agreement, nine levels | 0.5 mV | 0.222 mV | | | model | extracted and model |
+| crosstalk into a pair's cell, per volt of its partner, own row | 0.2 mV/V | 0.184 mV/V | | | model | extracted |
+| lowest SFDR of the eight channels, own row | 74 dB | 74.5 dB | | | model | model |
+| line preset that the model fits, own row | 17.8 to 29.6 ns | 23.7 ns | | | model | extracted |
 | sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic | RTL and model |
-| setup and hold slack, slow and fast libraries, 5 % derate | 0 ns | 0.71 and 0.12 ns | | | flow | routed |
+| setup and hold slack, slow and fast libraries, 5 % derate, gating checks included | 0 ns | 0.667 and 0.114 ns | | | flow | routed |
 | routing and antenna violations | 0 | 0 | | | flow | routed |
 
-The last clean-clone run, with the model, logic and flow benches in place, gave every figure of the table again, the model, logic and flow rows included, and `make check` took 24.5 minutes on 8 cores. A second clean-clone run after the model bench's replay was built once per run gave the same values.csv in 22.9 minutes. The line preset lasted 42.7 ns at tt, 50.7 ns at slow and 38.3 ns at fast in the same frame runs, and the idle follower's margin was 91 to 97 degrees. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures. The droop row has the least margin. Its bench compares cell 0 of two identical pairs, one read first and one 1.6 us later, and the extracted pair droops about four times as much as the schematic did (0.13 mV).
+The worst slot reaches 1 mV for good 71.6 ns into its 200 ns slot at typical, 66.0 ns at slow and 70.0 ns at fast, and with CLK at 5 MHz 68.5 ns into its 100 ns slot at typical, 66.5 ns at slow and 67.5 ns at fast, so the same design serves 10 MS/s. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures.
 
 ![One frame at typical](doc/frame_tt.png)
 
-The picture is written by `make frame-plot`, which runs the frame bench at typical and plots its frame.dat with scripts/plot_frame.py. The one here was plotted from the frame.dat of the same clean-clone run as the table. It shows the line, the eight slot enables and the pins, with a dotted line at each slot boundary.
+The picture is written by `make frame-plot`, which runs the frame bench at typical on the extracted pairs and plots its frame.dat with scripts/plot_frame.py. It shows the line, the eight slot enables and the pins, with a dotted line at each slot boundary.
 
 ## Layout
 
-The drawn core is spemux_pair, two adjacent cells in a tile of 120 um by 99.3 um that repeats four times along the line. `make layout` draws it with layout/spemux_pair.tcl in batch Magic from the kit's device generators and adds the EXTBlock that Magic leaves out over the nulling resistors. The GDS is built in build/layout and never committed.
+The drawn core is spemux_pair, two adjacent cells in a tile of 120 um by 135.4 um that repeats four times along the line. `make layout` draws it with layout/spemux_pair.tcl in batch Magic from the kit's device generators and adds the EXTBlock that Magic leaves out over the nulling resistors. The GDS is built in build/layout and never committed.
 
 ![The drawn pair](doc/spemux_pair.png)
 
-From the bottom, the tile holds the two amplifiers as mirror images, the two switch blocks, a routing channel and the row of hold capacitors. Each hold capacitor is four unit MIMs of 12.86 um, and the eight units of the pair stand in one common-centroid row in the order A B B A B A A B. The summing node is the top plate of each unit, so the signal plate shields it from the substrate. Each amplifier's input pair is placed dummy, inn, inp, inp, inn, dummy. Every switch is one finger. The vcm, out, sample and track buses cross the whole tile on Metal3, and IN, read and flip of each cell rise from the bottom edge on Metal4 at the far side of the switch block from the summing stub.
+From the bottom, the tile holds the two amplifiers as mirror images, the two switch blocks, a routing channel and the row of hold capacitors. Each hold capacitor is four unit MIMs of 12.86 um, and the eight units of the pair stand in one common-centroid row in the order A B B A B A A B. The summing node is the top plate of each unit, so the signal plate shields it from the substrate. Each top plate is contacted by a 2 um strip down its middle, each cell's summing bus runs on its own side of the row, and a Metal2 strip tied to vss runs along each tile edge, so the two summing nets of a pair stay more than 8 um apart. Each amplifier's input pair is placed dummy, A B B A A B B A, dummy, and its 3.3 pF Miller capacitor takes the lower outer corner of the tile. Every switch is one finger. The vcm, out, sample and track buses cross the whole tile on Metal3, and IN, read and flip of each cell rise from the bottom edge on Metal4 at the far side of the switch block from the summing stub.
 
 | port | layer | edge |
 |---|---|---|
@@ -62,7 +66,7 @@ From the bottom, the tile holds the two amplifiers as mirror images, the two swi
 | vcm, out, sample, track | Metal3 | left and right, full width |
 | vdd, vss | Metal1 | left and right, full width |
 
-signoff/spemux_pair.toml checks the drawn pair alone: DRC in the kit's KLayout deck, LVS against ip/spemux_pair.sp (132 devices and 14 ports), extraction of its wiring capacitance, and the pair bench, which reads the two cells holding levels 0.8 V apart on a loaded line. Two copies placed side by side at a 120 um pitch passed the kit's DRC in a trial run outside CI. The extraction finds no capacitance between either input and its summing net, against the 1 fF that the schematic estimate assumed, and 8.2 fF between the two summing nets.
+signoff/spemux_pair.toml checks the drawn pair alone: DRC in the kit's KLayout deck, LVS against ip/spemux_pair.sp (132 devices and 14 ports), extraction of its wiring capacitance, and the pair bench, which reads the two cells holding levels 0.8 V apart on a loaded line. Two copies placed side by side at a 120 um pitch passed the kit's DRC in a trial run outside CI, with 0.22 fF between the summing nets across the tile boundary. The extraction of the pair finds no capacitance between either input and its summing net, none between the two summing nets (Magic counts no coupling beyond 8 um, and trial rows with narrower gaps put it near 0.2 fF), and 0.11 fF from each summing net to its partner's signal plate.
 
 ## Pins
 
@@ -72,7 +76,7 @@ signoff/spemux_pair.toml checks the drawn pair alone: DRC in the kit's KLayout d
 | IN0 to IN7 | analog input | 0.15 to 0.95 V | from 10 kOhm sources |
 | VCM | analog input | 0.70 V | from 100 Ohm or less |
 | IBIAS | current input | 10 uA | sunk by an NMOS diode |
-| CLK | digital input | 2.5 MHz | each edge starts a slot |
+| CLK | digital input | 2.5 MHz, or 5 MHz for 10 MS/s | each edge starts a slot |
 | HOLD | digital input | asynchronous | a rising edge samples every channel |
 | RESET | digital input | asynchronous, active high | ends any frame and returns the cells to track |
 | OUT | analog output | 0.15 to 0.95 V | the line |
@@ -81,15 +85,15 @@ signoff/spemux_pair.toml checks the drawn pair alone: DRC in the kit's KLayout d
 
 Slot k reads INk. Slot 0 starts on a rising CLK edge two or three periods after HOLD, depending on where HOLD falls against CLK, so you must take the channel order from FIRST, not from a count of edges after HOLD or BUSY. Slot 1 starts on the next falling edge and the slots alternate edges from there. The value of a slot is the line just before the edge that ends it.
 
-Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz. A HOLD edge in the half period after BUSY falls is not seen, because the end-of-frame clear is still asserted then.
+Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz and 1.8 us apart at 5 MHz. A HOLD edge in the half period after BUSY falls is not seen, because the end-of-frame clear is still asserted then.
 
-Each slot opens with the cell's amplifier as a follower driving the line to VCM before its capacitor is flipped. The preset lasts 34 to 51 ns over the corners and crossings, timed by a 1 uA copy of the cell's bias current that discharges a small MIM. Without it, a cell that holds 0.15 V and is flipped onto a line left at 0.95 V lifts its summing plate above VDD at low supply and loses charge.
+Each slot opens with the cell's amplifier as a follower driving the line to VCM before its capacitor is flipped. The preset lasts about 21 to 28 ns over the corners (model run), timed by a copy of the cell's full bias current that discharges a small MIM. Without it, a cell that holds 0.15 V and is flipped onto a line left at 0.95 V lifts its summing plate above VDD at low supply and loses charge.
 
 OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM, and an ADC that samples outside BUSY reads an undefined level.
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench now, and the pending list holds only the two stretch rows that are not met, which gate nothing. In the last clean-clone run of `make check`, signoff/spemux.toml (the core) and signoff/spemux_pair.toml (the drawn pair) both ended in `SIGNOFF PASS`.
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench now, and the pending list holds the parts of the whole drawn core that are not built yet (its layout, its configuration with the locked row core_settling, the droop bench on two cores and the core's layout fault), and the CI-time aim that the last run missed. In the last clean-clone run of `make check`, signoff/spemux.toml (the core with its drawn pairs) and signoff/spemux_pair.toml (the drawn pair) both ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all five planted faults caught and 56 script tests passed. The run took 44.5 minutes on 8 cores, over the 30 minutes that CI aims at (see doc/cpu_time.rst).
 
 These commands build and check everything:
 
@@ -118,7 +122,7 @@ make check        # signoff run on every configuration in signoff/, then the scr
 | model/ | the real-number model, its typical fit, and the record and replay benches that run it |
 | flow/ | the OpenROAD flow script, configuration and constraints of the sequencer |
 | bench/ | ngspice decks, one a bench, and their shared fixtures |
-| scripts/ | the measurement scripts that the frame and feedthrough benches run, the model bench, the spectrum script, the logic bench script, and the GDS post-processing and picture scripts |
+| scripts/ | the measurement scripts that the frame and feedthrough benches run, the feedthrough and model benches, which run their decks side by side, the spectrum script, the logic bench script, and the GDS post-processing and picture scripts |
 | signoff/ | the locked limits, the configurations of the core and of the drawn pair, and the pending list |
 | tests/ | tests of the scripts and the sequencer, with their cases, and the planted faults |
 | doc/ | the datasheet, design review, design notes, crossings, CPU times and pictures |
