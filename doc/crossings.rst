@@ -66,7 +66,7 @@ Two things differ from a sign-off run:
 Results with slot-ahead bias
 ----------------------------
 
-Every row was met at every crossing. The figures are as the benches printed them, each from the run folder of its crossing under build/crossings.
+Every row was met at every crossing. The figures are as the benches printed them, each from the run folder of its crossing under build/crossings. The frame at fast_cold ran out of signoff's half hour while a clean-clone CI run shared the machine, and its figures come from the same command run again alone (``signoff sim bench/crossings.toml frame --corner fast_cold --at vdd=1.32 --at clk_mhz=2.5 --out build/crossings/frame_rerun``), which met every row.
 
 .. list-table:: Cell benches (loop, transfer and offset on one schematic cell, droop on the extracted pairs)
    :header-rows: 1
@@ -182,12 +182,12 @@ Every row was met at every crossing. The figures are as the benches printed them
      - 3.58
      - 0.443
    * - fast_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 20.8
+     - 0.034
+     - 61.1
+     - 0.095
+     - 3.57
+     - 0.607
    * - fast_wcs
      - 24.9
      - 0.030
