@@ -164,7 +164,7 @@ The landed design was run again in a clean clone, read as netlists, layout and f
    * - R22
      - The two summing buses of a drawn pair ran side by side across the capacitor row, 8.2 fF apart. The cell read first carried 1.7 mV per volt of its partner's level (55 dB SFDR in the model's record), more than the 1 mV to which a slot settles.
      - high
-     - The pair is redrawn with a grounded shield between and beside the summing buses, and S1's NMOS is narrowed from 10 um to 7 um so that less charge lands on the floating plates.
+     - The pair is redrawn with each cell's summing bus on its own side of the capacitor row, 6 um from the units, each top plate contacted by a 2 um strip down its middle, and a Metal2 strip tied to VSS along each tile edge, so the two summing nets stand more than 8 um apart. S1's NMOS is narrowed from 10 um to 7 um so that less charge lands on the floating plates.
      - own rows crosstalk (model bench, crosstalk_mv_per_v, 0.2 mV/V at most) and sfdr_min (74 dB at least) at typical; the trial extraction of two tiles side by side in the design notes.
    * - R23
      - The droop row held with 1.4 % margin at fast (0.493 of 0.5 mV), and that figure was the neighbour's drift through the same 8.2 fF.
