@@ -40,7 +40,7 @@ Each bench below was run by `signoff run` in the clean-clone run of `.ci/run` on
      - synthesis, placement, clock tree, routing and two timing sessions of the sequencer, on two cores
      - 1.5 min
 
-The whole of `.ci/run` took 44.5 minutes (2667 s): 39 minutes for the rows of signoff/spemux.toml, 3.6 minutes for its five planted faults, about 2 minutes for signoff/spemux_pair.toml with its DRC, LVS and fault, and 20 s for the script tests. That misses the 30 minutes that CI aims at.
+The whole of `.ci/run` took 44.5 minutes (2667 s): 39 minutes for the rows of signoff/spemux.toml, 3.6 minutes for its five planted faults, about 2 minutes for signoff/spemux_pair.toml with its DRC, LVS and fault, and 20 s for the script tests. That misses the 30 minutes that CI aims at. A second clean-clone run, after only documents had changed, gave the same figures and took 45.2 minutes (2711 s).
 
 The cause is the size of the extracted pair. With the slot-ahead amplifier it holds 653 devices and 538 wiring capacitors, against about 300 devices before, because the amplifier's bias mirror, input pair, load and output stage are drawn as 2 um and 5 um fingers (224 in each amplifier), and Magic extracts every finger as a device. A frame of the whole core therefore costs about twice the CPU time it did. The feedthrough bench now runs its three frames side by side, which took its longest run from 18 to 20 minutes in one deck to the length of one frame, but the rows now need seventeen frames of the whole core (eight frame runs and nine feedthrough decks), about 260 CPU minutes in this run, so no schedule on eight cores gets under about 32 minutes. Fewer, wider fingers in the amplifier's mirror devices would cut the extracted netlist, but they change the drawn amplifier and its matching, so the item stands on the pending list.
 

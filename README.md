@@ -93,7 +93,7 @@ OUT is valid only during slots. Between frames no cell drives the line, so it fl
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench now, and the pending list holds the parts of the whole drawn core that are not built yet (its layout, its configuration with the locked row core_settling, the droop bench on two cores and the core's layout fault), and the CI-time aim that the last run missed. In the last clean-clone run of `make check`, signoff/spemux.toml (the core with its drawn pairs) and signoff/spemux_pair.toml (the drawn pair) both ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all five planted faults caught and 56 script tests passed. The run took 44.5 minutes on 8 cores, over the 30 minutes that CI aims at (see doc/cpu_time.rst).
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench now, and the pending list holds the parts of the whole drawn core that are not built yet (its layout, its configuration with the locked row core_settling, the droop bench on two cores and the core's layout fault), and the CI-time aim that the last run missed. In the last clean-clone run of `make check`, signoff/spemux.toml (the core with its drawn pairs) and signoff/spemux_pair.toml (the drawn pair) both ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all five planted faults caught and 56 script tests passed. The run took 44.5 minutes on 8 cores, and a second clean-clone run after only documents had changed gave the same figures in 45.2 minutes, over the 30 minutes that CI aims at (see doc/cpu_time.rst).
 
 These commands build and check everything:
 
