@@ -18,12 +18,12 @@ xbias ibias boostbuf vss vss vss vss vss vss vss bias idle1 idle2 idle3 idle4 id
 xflipdelay read flip bias vdd vss spemux_flipdelay
 
 * idle cells
-xdiode1 idle1 idle1 vss vss sg13_lv_nmos w=16u l=2u ng=8
-xdiode2 idle2 idle2 vss vss sg13_lv_nmos w=16u l=2u ng=8
-xdiode3 idle3 idle3 vss vss sg13_lv_nmos w=16u l=2u ng=8
-xdiode4 idle4 idle4 vss vss sg13_lv_nmos w=16u l=2u ng=8
-xdiode5 idle5 idle5 vss vss sg13_lv_nmos w=16u l=2u ng=8
-xdiode6 idle6 idle6 vss vss sg13_lv_nmos w=16u l=2u ng=8
-xdiode7 idle7 idle7 vss vss sg13_lv_nmos w=16u l=2u ng=8
+xdiode1 idle1 idle1 vss vss sg13_lv_nmos w=16u l=2u ng=2
+xdiode2 idle2 idle2 vss vss sg13_lv_nmos w=16u l=2u ng=2
+xdiode3 idle3 idle3 vss vss sg13_lv_nmos w=16u l=2u ng=2
+xdiode4 idle4 idle4 vss vss sg13_lv_nmos w=16u l=2u ng=2
+xdiode5 idle5 idle5 vss vss sg13_lv_nmos w=16u l=2u ng=2
+xdiode6 idle6 idle6 vss vss sg13_lv_nmos w=16u l=2u ng=2
+xdiode7 idle7 idle7 vss vss sg13_lv_nmos w=16u l=2u ng=2
 
 .ends spemux_cell_bias

@@ -3,10 +3,12 @@
 .subckt spemux_flipdelay read flip ibias vdd vss
 
 * ramp current
-* The sink is one 2 um by 2 um finger of the cell's own bias diode, so it
-* draws about 2 uA while the cell runs at full current and the preset follows
+* The sink is one 8 um by 2 um finger of the cell's own bias diode, so it
+* draws about 8 uA while the cell runs at full current and the preset follows
 * C/I, as the follower's slewing does, rather than a long channel's mobility.
-xsink tap ibias vss vss sg13_lv_nmos w=2u l=2u
+* A narrower sink would lose the match to the diode's fingers through the
+* narrow-width threshold shift.
+xsink tap ibias vss vss sg13_lv_nmos w=8u l=2u
 
 * read switch
 * It gates the sink's drain, not its gate, to keep the read edges off the
@@ -18,11 +20,12 @@ xgate ramp read tap vss sg13_lv_nmos w=1u l=0.13u
 xrampp ramp read vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * ramp capacitor
-* 7.5 um square is 86 fF, which 2 uA takes to the late inverter's threshold in
-* 23 ns at typical, so the preset fits a 100 ns slot. A MIM follows the
-* line's own MIM load through the wcs and bcs corners, and it is about twenty
-* times the junctions on the ramp.
-xramp ramp vss cap_cmim w=7.5u l=7.5u
+* 15 um square is 338 fF, four times the ramp of the old 2 um sink, which
+* 8 uA takes to the late inverter's threshold in about 23 ns at typical, so
+* the preset fits a 100 ns slot. A MIM follows the line's own MIM load
+* through the wcs and bcs corners, and it is about eighty times the
+* junctions on the ramp.
+xramp ramp vss cap_cmim w=15u l=15u
 
 * late copy
 xlaten late ramp vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -3,31 +3,33 @@
 .subckt spemux_ota inp inn out ibias vdd vss
 
 * local bias mirror
-* The diode, tail and sink share one finger of 2 um by 2 um, so the 8:42:82
-* ratio is set by finger count alone. At the full 16 uA each finger carries
-* 2 uA, which keeps the sink saturated at 0.15 V. The 2 um length holds the
-* sink's current within 15 % of its ratio over the output range.
-xdiode ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
-xtail tail ibias vss vss sg13_lv_nmos w=84u l=2u ng=42
-xsink out ibias vss vss sg13_lv_nmos w=164u l=2u ng=82
+* The diode, tail and sink share one finger of 8 um by 2 um, so their
+* 2:12:24 ratio is set by finger count alone. At the full 16 uA each finger
+* carries 8 uA, the current density of the old 2 um units, which keeps the
+* sink saturated at 0.15 V. The 2 um length holds the sink's current within
+* 15 % of its ratio over the output range. The ratio sits above the old 8:42:82
+* for speed at 10 MS/s in the hot slow corner.
+xdiode ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2
+xtail tail ibias vss vss sg13_lv_nmos w=96u l=2u ng=12
+xsink out ibias vss vss sg13_lv_nmos w=192u l=2u ng=24
 
 * input pair
-* A wide, short pair keeps a gm/I near 21 at 42 uA, where the first cut's
+* A wide, short pair keeps a gm/I near 21 at 48 uA, where the first cut's
 * 8 um by 2 um pair fell to 8, and its small gate keeps the read loop's
 * feedback factor above 0.87.
 xinn mirror inn tail vss sg13_lv_nmos w=40u l=0.35u ng=8
 xinp first inp tail vss sg13_lv_nmos w=40u l=0.35u ng=8
 
 * mirror load
-* Its source-gate voltage at 42 uA is within 20 mV of the output device's at
-* every corner, which keeps the systematic offset near 1 mV or less.
-xload mirror mirror vdd vdd sg13_lv_pmos w=65u l=0.5u ng=13
-xloadout first mirror vdd vdd sg13_lv_pmos w=65u l=0.5u ng=13
+* Its source-gate voltage is within 20 mV of the output device's at every
+* corner, which keeps the systematic offset near 1 mV or less.
+xload mirror mirror vdd vdd sg13_lv_pmos w=65.1u l=0.5u ng=7
+xloadout first mirror vdd vdd sg13_lv_pmos w=65.1u l=0.5u ng=7
 
 * output stage
-* Fingers of 5 um at 0.3 um keep it near weak inversion and saturated with
+* Fingers of 10 um at 0.3 um keep it near weak inversion and saturated with
 * 0.13 V across it.
-xout out first vdd vdd sg13_lv_pmos w=250u l=0.3u ng=50
+xout out first vdd vdd sg13_lv_pmos w=250u l=0.3u ng=25
 
 * Miller compensation
 * The read loop's noise falls with the capacitor, so 3.3 pF holds it near
