@@ -7,10 +7,11 @@ Spemux frame
 .param period={1u/clk_mhz}
 .param tramp=100n
 .param treset=300n
-.param thold=1.013u
+.param thold=613n
 .param hold_spacing=1
 .param tstop={thold + 7.5*period}
 .param tedge=1n
+.param tmax=1n
 
 * taps 0.8 V apart, moving 0.1 V/us through the sampling edge
 vsrc0 src0 0 pwl(0 0.17 {thold-200n} 0.17 {thold+200n} 0.13)
@@ -25,7 +26,7 @@ vsrc7 src7 0 pwl(0 0.93 {thold-200n} 0.93 {thold+200n} 0.97)
 * KLU solves the extracted pairs about a tenth faster than the default solver,
 * with the same figures.
 .option klu
-.tran 1n {tstop}
+.tran 1n {tstop} 0 {tmax}
 .meas tran supply_current avg i(vdd) from={thold} to={tstop}
 .meas tran bias_voltage avg v(ibias) from={thold} to={tstop}
 .meas tran power_mw param='(-supply_current*vdd + bias_voltage*10u)*1e3'

@@ -1,87 +1,71 @@
 * Spemux bias distribution
 
+* One cell's output
+* Every mirror and cascode device is drawn in fingers 4 um wide, so their
+* ratios are finger counts and the narrow-width threshold shift cancels.
+.subckt spemux_bias_output ref cascode boost out vdd vss
+
+* idle and full current
+* One finger four times as long as the mirror's idles the cell at 0.66 uA,
+* enough to hold its follower at VCM. Six mirror fingers behind the switch
+* add about 15 uA while boost is high.
+xidle mid ref vdd vdd sg13_lv_pmos w=4u l=8u
+xfull fullmid ref vdd vdd sg13_lv_pmos w=24u l=2u ng=6
+
+* boost switch
+* It sits between mirror and cascode, so the cascode shields the cell's bias
+* node from its edges. It drops 36 mV or less at 15 uA.
+xswitch mid boostb fullmid vdd sg13_lv_pmos w=2u l=0.13u
+
+* cascode
+* A short cascode carries little gate charge, so the mid node's swing between
+* idle and full kicks the shared cascode gate line only a few millivolts.
+xcas out cascode mid vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* gate charge cancel
+* The full fingers give up a third of their channel charge to the shared
+* mirror gate when the switch closes, and take it back when it opens. Alone,
+* that moved every other cell's current by about 6 % for 140 ns. Two fingers
+* of the mirror's size, switched by boost itself, carry the opposite charge
+* and track it over the corners.
+xcancel boost ref boost vdd sg13_lv_pmos w=8u l=2u ng=2
+
+* boost inverter
+xinvn boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinvp boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+.ends spemux_bias_output
+
 .subckt spemux_bias ibias boost0 boost1 boost2 boost3 boost4 boost5 boost6 boost7
 + out0 out1 out2 out3 out4 out5 out6 out7 vdd vss
 
 * input diode and its two 5 uA sinks
-* Each sink is one finger of the two-finger diode. Long channels in strong
-* inversion keep the output conductance low, because the sinks' drains sit
-* up to 0.35 V away from the diode's.
-xdiode ibias ibias vss vss sg13_lv_nmos w=2u l=4u ng=2
-xsinkref ref ibias vss vss sg13_lv_nmos w=1u l=4u
-xsinkcas cascode ibias vss vss sg13_lv_nmos w=1u l=4u
+* Each sink is one finger of the two-finger diode. Long channels keep the
+* output conductance low, because the sinks' drains sit up to 0.35 V away
+* from the diode's.
+xdiode ibias ibias vss vss sg13_lv_nmos w=8u l=8u ng=2
+xsinkref ref ibias vss vss sg13_lv_nmos w=4u l=8u
+xsinkcas cascode ibias vss vss sg13_lv_nmos w=4u l=8u
 
 * cascode gate bias
-* A narrow diode sets the cascode gates low enough to leave every mirror
+* A long diode sets the cascode gates low enough to leave every mirror
 * device 0.2 V or more across it at the slow corner.
-xcasdiode cascode cascode vdd vdd sg13_lv_pmos w=2u l=4u
+xcasdiode cascode cascode vdd vdd sg13_lv_pmos w=4u l=8u
 
 * reference branch
-* Every mirror finger is 2 um by 2 um at 1.25 uA, so the 5 uA reference is
-* four fingers.
-xref refmid ref vdd vdd sg13_lv_pmos w=8u l=2u ng=4
-xrefcas ref cascode refmid vdd sg13_lv_pmos w=8u l=2u ng=4
+* Each mirror finger is 4 um by 2 um at 2.5 uA. The reference cascode is
+* one finger of the cells' cascode.
+xref refmid ref vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xrefcas ref cascode refmid vdd sg13_lv_pmos w=4u l=0.5u
 
 * cell outputs
-* A finger of twice the length idles a cell at 0.65 uA, enough to hold its
-* follower at VCM. Twelve more fingers behind a PMOS switch bring it to
-* 15.7 uA while its boost is high. The switch sits between mirror and
-* cascode, so the cascode shields the cell's bias node from its edges, and
-* it drops under 35 mV at 15 uA.
-xidle0 mid0 ref vdd vdd sg13_lv_pmos w=2u l=4u
-xfull0 fullmid0 ref vdd vdd sg13_lv_pmos w=24u l=2u ng=12
-xswitch0 mid0 boostb0 fullmid0 vdd sg13_lv_pmos w=2u l=0.13u
-xcas0 out0 cascode mid0 vdd sg13_lv_pmos w=26u l=2u ng=13
-xinvn0 boostb0 boost0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinvp0 boostb0 boost0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-xidle1 mid1 ref vdd vdd sg13_lv_pmos w=2u l=4u
-xfull1 fullmid1 ref vdd vdd sg13_lv_pmos w=24u l=2u ng=12
-xswitch1 mid1 boostb1 fullmid1 vdd sg13_lv_pmos w=2u l=0.13u
-xcas1 out1 cascode mid1 vdd sg13_lv_pmos w=26u l=2u ng=13
-xinvn1 boostb1 boost1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinvp1 boostb1 boost1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-xidle2 mid2 ref vdd vdd sg13_lv_pmos w=2u l=4u
-xfull2 fullmid2 ref vdd vdd sg13_lv_pmos w=24u l=2u ng=12
-xswitch2 mid2 boostb2 fullmid2 vdd sg13_lv_pmos w=2u l=0.13u
-xcas2 out2 cascode mid2 vdd sg13_lv_pmos w=26u l=2u ng=13
-xinvn2 boostb2 boost2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinvp2 boostb2 boost2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-xidle3 mid3 ref vdd vdd sg13_lv_pmos w=2u l=4u
-xfull3 fullmid3 ref vdd vdd sg13_lv_pmos w=24u l=2u ng=12
-xswitch3 mid3 boostb3 fullmid3 vdd sg13_lv_pmos w=2u l=0.13u
-xcas3 out3 cascode mid3 vdd sg13_lv_pmos w=26u l=2u ng=13
-xinvn3 boostb3 boost3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinvp3 boostb3 boost3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-xidle4 mid4 ref vdd vdd sg13_lv_pmos w=2u l=4u
-xfull4 fullmid4 ref vdd vdd sg13_lv_pmos w=24u l=2u ng=12
-xswitch4 mid4 boostb4 fullmid4 vdd sg13_lv_pmos w=2u l=0.13u
-xcas4 out4 cascode mid4 vdd sg13_lv_pmos w=26u l=2u ng=13
-xinvn4 boostb4 boost4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinvp4 boostb4 boost4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-xidle5 mid5 ref vdd vdd sg13_lv_pmos w=2u l=4u
-xfull5 fullmid5 ref vdd vdd sg13_lv_pmos w=24u l=2u ng=12
-xswitch5 mid5 boostb5 fullmid5 vdd sg13_lv_pmos w=2u l=0.13u
-xcas5 out5 cascode mid5 vdd sg13_lv_pmos w=26u l=2u ng=13
-xinvn5 boostb5 boost5 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinvp5 boostb5 boost5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-xidle6 mid6 ref vdd vdd sg13_lv_pmos w=2u l=4u
-xfull6 fullmid6 ref vdd vdd sg13_lv_pmos w=24u l=2u ng=12
-xswitch6 mid6 boostb6 fullmid6 vdd sg13_lv_pmos w=2u l=0.13u
-xcas6 out6 cascode mid6 vdd sg13_lv_pmos w=26u l=2u ng=13
-xinvn6 boostb6 boost6 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinvp6 boostb6 boost6 vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-xidle7 mid7 ref vdd vdd sg13_lv_pmos w=2u l=4u
-xfull7 fullmid7 ref vdd vdd sg13_lv_pmos w=24u l=2u ng=12
-xswitch7 mid7 boostb7 fullmid7 vdd sg13_lv_pmos w=2u l=0.13u
-xcas7 out7 cascode mid7 vdd sg13_lv_pmos w=26u l=2u ng=13
-xinvn7 boostb7 boost7 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinvp7 boostb7 boost7 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xoutput0 ref cascode boost0 out0 vdd vss spemux_bias_output
+xoutput1 ref cascode boost1 out1 vdd vss spemux_bias_output
+xoutput2 ref cascode boost2 out2 vdd vss spemux_bias_output
+xoutput3 ref cascode boost3 out3 vdd vss spemux_bias_output
+xoutput4 ref cascode boost4 out4 vdd vss spemux_bias_output
+xoutput5 ref cascode boost5 out5 vdd vss spemux_bias_output
+xoutput6 ref cascode boost6 out6 vdd vss spemux_bias_output
+xoutput7 ref cascode boost7 out7 vdd vss spemux_bias_output
 
 .ends spemux_bias

@@ -80,7 +80,29 @@ proc ota_miller {name side} {
     select clear
 }
 
+# List the role of each contact strip of a bias device with two groups
+# The strip between the groups is a source and sources alternate from there,
+# so no drain is shared between the groups.
+proc ota_strips {first first_count second second_count} {
+    set roles {}
+    for {set k 0} {$k <= $first_count + $second_count} {incr k} {
+        if {($k - $first_count) % 2 == 0} {
+            lappend roles source
+        } elseif {$k < $first_count} {
+            lappend roles $first
+        } else {
+            lappend roles $second
+        }
+    }
+    return $roles
+}
+
 proc spemux_ota_draw {} {
+    # Set the bias mirror's finger counts, each split evenly over two rows
+    set diode_fingers 2
+    set tail_fingers 12
+    set sink_fingers 24
+
     set side 46.8
     ota_miller spemux_miller $side
 
@@ -91,96 +113,119 @@ proc spemux_ota_draw {} {
     set width 60.0
     set height 49.0
 
-    # Set the finger pitches, each the length plus 0.38 um
+    # Set the finger widths, and the pitches, each the length plus 0.38 um
+    set bias_w 8.0
+    set load_w 9.3
+    set out_w 10.0
+    set load_fingers 7
+    set out_fingers 25
     set pitch_bias 2.38
     set pitch_input 2.3
     set pitch_load 0.88
     set pitch_out 0.68
 
-    # Set the diffusion centre of each row
+    # Set the height of each row
     # Offsets from these follow the generator: contacts end 0.07 um inside
     # the diffusion, and a gate contact lies 0.14 to 0.30 um beyond it.
-    set bias_rows {}
-    for {set k 0} {$k < 7} {incr k} {
-        lappend bias_rows [expr {3.15 + 3.2 * $k}]
-    }
-    set input_tap_y [expr {[lindex $bias_rows end] + 1.69}]
+    set half [expr {$bias_w / 2.0}]
+    set bias_rows [list [expr {2.15 + $half}] [expr {3.35 + $bias_w + $half}]]
+    set input_tap_y [expr {[lindex $bias_rows end] + $half + 0.69}]
     set input_y [expr {$input_tap_y + 3.01}]
-    set load_y [expr {$input_y + 6.6}]
-    set strip_y [expr {$load_y + 3.65}]
-    set pmos_y [expr {$height - 4.65}]
+    set pmos_bottom [expr {$height - 2.15 - $out_w}]
 
     # Find contact k of a device from its left diffusion edge
     set column {{left pitch k} {expr {$left + 0.15 + $k * $pitch}}}
 
-    # Place the bias mirror rows
-    # Every finger is 2 um by 2 um, so the 8:42:82 ratio of diode, tail and
-    # sink is set by finger count alone.
+    # Place each bias row as sink and tail, the diode, then tail and sink
+    # The diode's single finger in a row has no drain to share, so it stands
+    # on its own diffusion. The upper row is the mirror image of the lower
+    # one, so an odd share of a row's tail or sink falls on opposite sides.
     set bias_left 2.3
-    set bias_args {sg13_lv_nmos w 2 l 2 guard 0 topc 1 botc 0 conn_gates 1
-        viagate 0 viasrc 0}
-    set rows {}
-    foreach index {0 1 2 3} fingers {21 21 21 19} {
-        lappend rows [list sink$index $bias_left $fingers [lindex $bias_rows $index] 100]
+    set tail_row [expr {$tail_fingers / 2}]
+    set sink_row [expr {$sink_fingers / 2}]
+    set strips {}
+    foreach row {0 1} y $bias_rows {
+        set tail_left [expr {($tail_row + 1 - $row) / 2}]
+        set sink_left [expr {($sink_row + 1 - $row) / 2}]
+        set parts [list left [ota_strips sink $sink_left tail $tail_left] \
+            diode [ota_strips diode [expr {$diode_fingers / 2}] diode 0] \
+            right [ota_strips tail [expr {$tail_row - $tail_left}] \
+                sink [expr {$sink_row - $sink_left}]]]
+        set left $bias_left
+        foreach {part roles} $parts {
+            set fingers [expr {[llength $roles] - 1}]
+            set device_width [expr {$fingers * $pitch_bias + 0.3}]
+            ota_device bias${row}_$part sg13_lv_nmos \
+                [expr {$left + $device_width / 2.0}] [expr {$y + 0.095}] "" \
+                w $bias_w l 2 nf $fingers guard 0 topc 1 botc 0 conn_gates 1 \
+                viagate 0 viasrc 0 viadrn 0
+            set k 0
+            foreach role $roles {
+                lappend strips [list $row [apply $column $left $pitch_bias $k] $role]
+                incr k
+            }
+            if {$row == 0 && $part eq "diode"} {
+                set tail_x [expr {$left + $device_width / 2.0}]
+            }
+            set left [expr {$left + $device_width + 0.3}]
+        }
     }
-    lappend rows [list tail0 $bias_left 21 [lindex $bias_rows 4] 100]
-    lappend rows [list diode $bias_left 8 [lindex $bias_rows 5] 0]
-    lappend rows [list tail1 $bias_left 21 [lindex $bias_rows 6] 100]
-    set bias_right [expr {$bias_left + 21 * $pitch_bias + 0.3}]
-    foreach row $rows {
-        lassign $row name left fingers y vias
-        set x [expr {$left + ($fingers * $pitch_bias + 0.3) / 2.0}]
-        ota_device $name [lindex $bias_args 0] $x [expr {$y + 0.095}] "" \
-            {*}[lrange $bias_args 1 end] nf $fingers viadrn $vias
-    }
+    set bias_right [expr {$left - 0.3}]
 
-    # Tie sources down to the tap below, and the diode drains up to its gates
-    foreach row $rows {
-        lassign $row name left fingers y vias
-        for {set k 0} {$k <= $fingers} {incr k} {
-            set x [apply $column $left $pitch_bias $k]
-            if {$k % 2} {
-                ota_rect m1 [expr {$x - 0.13}] [expr {$y - 1.645}] \
-                    [expr {$x + 0.13}] [expr {$y - 0.9}]
-            } elseif {$name eq "diode"} {
-                ota_rect m1 [expr {$x - 0.13}] [expr {$y + 0.9}] \
-                    [expr {$x + 0.13}] [expr {$y + 1.2}]
+    # Tie sources down to the tap below, diode drains up to the gates, and
+    # put vias on the sink and tail drains
+    foreach strip $strips {
+        lassign $strip row x role
+        set y [lindex $bias_rows $row]
+        switch $role {
+            source {
+                ota_rect m1 [expr {$x - 0.13}] [expr {$y - $half - 0.645}] \
+                    [expr {$x + 0.13}] [expr {$y - $half + 0.1}]
+            }
+            diode {
+                ota_rect m1 [expr {$x - 0.13}] [expr {$y + $half - 0.1}] \
+                    [expr {$x + 0.13}] [expr {$y + $half + 0.2}]
+            }
+            sink {
+                ota_pad via1 $x [expr {$y - 1.0}] 0.1
+                lappend sink_drains($row) $x
+            }
+            tail {
+                ota_pad via1 $x [expr {$y + 1.0}] 0.1
+                lappend tail_drains($row) $x
             }
         }
     }
 
     # Join the gates of each bias row and bring them to the ibias bus
     set ibias_x 1.5
-    foreach row $rows {
-        lassign $row name left fingers y vias
-        set right [expr {$left + $fingers * $pitch_bias + 0.28}]
-        ota_rect m1 1.2 [expr {$y + 1.14}] $right [expr {$y + 1.30}]
-        ota_rect m1 [expr {$ibias_x - 0.145}] [expr {$y + 1.075}] \
-            [expr {$ibias_x + 0.145}] [expr {$y + 1.365}]
-        ota_pad via1 $ibias_x [expr {$y + 1.22}] 0.1
+    foreach y $bias_rows {
+        set gate_bottom [expr {$y + $half + 0.14}]
+        ota_rect m1 1.2 $gate_bottom [expr {$bias_right - 0.02}] [expr {$gate_bottom + 0.16}]
+        ota_rect m1 [expr {$ibias_x - 0.145}] [expr {$gate_bottom - 0.065}] \
+            [expr {$ibias_x + 0.145}] [expr {$gate_bottom + 0.225}]
+        ota_pad via1 $ibias_x [expr {$gate_bottom + 0.08}] 0.1
     }
     ota_rect m2 [expr {$ibias_x - 0.2}] 0 [expr {$ibias_x + 0.2}] \
-        [expr {[lindex $bias_rows end] + 1.365}]
+        [expr {[lindex $bias_rows end] + $half + 0.365}]
 
     # Strap the sink drains to the output riser and the tail drains together
     set out_x 59.3
-    foreach row $rows {
-        lassign $row name left fingers y vias
-        if {[string match sink* $name]} {
-            ota_rect m2 [expr {$left + 0.05}] [expr {$y - 0.5}] \
-                [expr {$out_x + 0.25}] [expr {$y - 0.1}]
-        } elseif {[string match tail* $name]} {
-            ota_rect m2 [expr {$left + 0.05}] [expr {$y - 0.5}] \
-                [expr {$left + $fingers * $pitch_bias + 0.25}] [expr {$y - 0.1}]
-        }
+    foreach row {0 1} y $bias_rows {
+        set xs [lsort -real $sink_drains($row)]
+        ota_rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 1.2}] \
+            [expr {$out_x + 0.25}] [expr {$y - 0.8}]
+        set xs [lsort -real $tail_drains($row)]
+        ota_rect m2 [expr {min([lindex $xs 0], $tail_x) - 0.2}] [expr {$y + 0.8}] \
+            [expr {max([lindex $xs end], $tail_x) + 0.2}] [expr {$y + 1.2}]
     }
 
     # Draw the substrate ties and the vss spine
     set vss_x 0.65
     foreach y [lrange $bias_rows 1 end] {
-        ota_tap psd psc $bias_left $bias_right [expr {$y - 1.525}]
-        ota_rect m1 [expr {$vss_x - 0.25}] [expr {$y - 1.645}] $bias_left \
-            [expr {$y - 1.405}]
+        ota_tap psd psc $bias_left $bias_right [expr {$y - $half - 0.525}]
+        ota_rect m1 [expr {$vss_x - 0.25}] [expr {$y - $half - 0.645}] $bias_left \
+            [expr {$y - $half - 0.405}]
     }
     ota_tap psd psc $bias_left $bias_right $input_tap_y
     ota_rect m1 [expr {$vss_x - 0.25}] [expr {$input_tap_y - 0.12}] $bias_left \
@@ -242,11 +287,13 @@ proc spemux_ota_draw {} {
         [expr {$gate_y + 0.1}]
 
     # Run the tail, mirror and first tracks over the input pair
+    # The first riser stands on the last inp drain and the mirror riser on
+    # the last inn drain, right of the first track's end.
     set tail_track [expr {$input_y - 1.4}]
     set mirror_track $input_y
     set first_track [expr {$input_y + 1.2}]
-    set first_x 24.9
-    set mirror_x 25.7
+    set first_x [lindex $input_x 7]
+    set mirror_x [lindex $input_x 8]
     foreach index {1 2 3 4 5 6 7 8} {
         set x [lindex $input_x $index]
         foreach offset {-0.73 0.73} {
@@ -259,97 +306,102 @@ proc spemux_ota_draw {} {
         }
     }
     ota_rect m2 [expr {[lindex $input_x 1] - 0.93}] [expr {$tail_track - 0.2}] \
-        [expr {[lindex $input_x 8] + 0.93}] [expr {$tail_track + 0.2}]
+        [expr {$tail_x + 0.2}] [expr {$tail_track + 0.2}]
     ota_rect m2 [expr {[lindex $input_x 1] - 0.2}] [expr {$mirror_track - 0.2}] \
         [expr {$mirror_x + 0.2}] [expr {$mirror_track + 0.2}]
     ota_rect m2 [expr {[lindex $input_x 2] - 0.2}] [expr {$first_track - 0.2}] \
         [expr {$first_x + 0.2}] [expr {$first_track + 0.2}]
 
-    # Drop the tail track onto the tail straps
-    set tail_x [apply $column $bias_left $pitch_bias 5]
-    ota_rect m2 [expr {$tail_x - 0.2}] [expr {[lindex $bias_rows 4] - 0.5}] \
-        [expr {$tail_x + 0.2}] $tail_track
+    # Bring the tail straps up to the tail track on Metal3
+    # A Metal2 riser would cross the upper row's sink strap.
+    foreach y $bias_rows {
+        ota_stack $tail_x [expr {$y + 1.0}] 2 3
+    }
+    ota_stack $tail_x $tail_track 2 3
+    ota_rect m3 [expr {$tail_x - 0.2}] [expr {[lindex $bias_rows 0] + 0.8}] \
+        [expr {$tail_x + 0.2}] [expr {$tail_track + 0.2}]
 
-    # Place the mirror load row, then the output device under the vdd rail
-    set load_left 2.3
-    set load_width [expr {13 * $pitch_load + 0.3}]
-    set loadout_left [expr {$load_left + $load_width + 0.3}]
+    # Place the output device, then the mirror load, along the vdd rail
+    # The output device goes on the left, under the first riser, because
+    # that riser stands left of the mirror riser.
     set out_left 2.3
-    set out_width [expr {50 * $pitch_out + 0.3}]
-    set pmos_args {sg13_lv_pmos w 5 guard 0 topc 0 botc 1 conn_gates 1
-        viagate 0 viasrc 0}
-    ota_device load [lindex $pmos_args 0] [expr {$load_left + $load_width / 2.0}] \
-        [expr {$load_y - 0.095}] "" {*}[lrange $pmos_args 1 end] l 0.5 nf 13 viadrn 0
-    ota_device loadout [lindex $pmos_args 0] \
-        [expr {$loadout_left + $load_width / 2.0}] [expr {$load_y - 0.095}] "" \
-        {*}[lrange $pmos_args 1 end] l 0.5 nf 13 viadrn 100
-    ota_device out [lindex $pmos_args 0] [expr {$out_left + $out_width / 2.0}] \
-        [expr {$pmos_y - 0.095}] "" {*}[lrange $pmos_args 1 end] l 0.3 nf 50 \
-        viadrn 100
+    set out_width [expr {$out_fingers * $pitch_out + 0.3}]
+    set loadout_left [expr {$out_left + $out_width + 0.3}]
+    set load_width [expr {$load_fingers * $pitch_load + 0.3}]
+    set load_left [expr {$loadout_left + $load_width + 0.3}]
+    set load_right [expr {$load_left + $load_width}]
+    set pmos_args {sg13_lv_pmos guard 0 topc 0 botc 1 conn_gates 1
+        viagate 0 viasrc 0 viadrn 0}
+    set pmos_devices [list \
+        [list out $out_left $out_w 0.3 $out_fingers $pitch_out] \
+        [list loadout $loadout_left $load_w 0.5 $load_fingers $pitch_load] \
+        [list load $load_left $load_w 0.5 $load_fingers $pitch_load]]
+    foreach device $pmos_devices {
+        lassign $device name left w l fingers pitch
+        set x [expr {$left + ($fingers * $pitch + 0.3) / 2.0}]
+        ota_device $name [lindex $pmos_args 0] $x [expr {$pmos_bottom + $w / 2.0 - 0.095}] "" \
+            {*}[lrange $pmos_args 1 end] w $w l $l nf $fingers
+    }
 
-    # Tie PMOS sources up to vdd, and the load drains down to their gates
+    # Tie PMOS sources up to vdd, the load drains down to their gates, and
+    # put vias on the first and out drains
     set rail_bottom [expr {$height - 2.0}]
-    set strip_bottom [expr {$strip_y - 1.0}]
-    set strip_top [expr {$strip_y + 1.0}]
-    foreach device [list [list load $load_left $pitch_load 13 $load_y $strip_bottom] \
-            [list loadout $loadout_left $pitch_load 13 $load_y $strip_bottom] \
-            [list out $out_left $pitch_out 50 $pmos_y $rail_bottom]] {
-        lassign $device name left pitch fingers y top
+    set first_y [expr {$pmos_bottom + 1.35}]
+    set out_y [expr {$pmos_bottom + 7.15}]
+    foreach device $pmos_devices {
+        lassign $device name left w l fingers pitch
         for {set k 0} {$k <= $fingers} {incr k} {
             set x [apply $column $left $pitch $k]
             if {$k % 2} {
-                ota_rect m1 [expr {$x - 0.13}] [expr {$y + 2.4}] \
-                    [expr {$x + 0.13}] $top
+                ota_rect m1 [expr {$x - 0.13}] [expr {$pmos_bottom + $w - 0.1}] \
+                    [expr {$x + 0.13}] $rail_bottom
             } elseif {$name eq "load"} {
                 set reach [expr {$k == 0 ? 0.26 : 0.13}]
-                ota_rect m1 [expr {$x - 0.13}] [expr {$y - 2.7}] \
-                    [expr {$x + $reach}] [expr {$y - 2.4}]
+                ota_rect m1 [expr {$x - 0.13}] [expr {$pmos_bottom - 0.2}] \
+                    [expr {$x + $reach}] [expr {$pmos_bottom + 0.1}]
+            } elseif {$name eq "loadout"} {
+                ota_pad via1 $x $first_y 0.1
+            } else {
+                ota_pad via1 $x $out_y 0.1
             }
         }
     }
 
     # Join the load gates across the pair of devices
-    set loadout_last [apply $column $loadout_left $pitch_load 13]
-    ota_rect m1 [apply $column $load_left $pitch_load 13] [expr {$load_y - 2.80}] \
-        [apply $column $loadout_left $pitch_load 0] [expr {$load_y - 2.64}]
-
-    # Draw the vdd strip between the PMOS rows, joined to the rail at both ends
-    set well_right [expr {$out_left + $out_width + 0.4}]
-    ota_rect m1 0 $strip_bottom [expr {$well_right + 1.0}] $strip_top
-    ota_tap nsd nsc $load_left [expr {$out_left + $out_width}] $strip_y
-    foreach x [list 0.3 [expr {$well_right + 0.7}]] {
-        ota_rect m1 [expr {$x - 0.3}] $strip_top [expr {$x + 0.3}] $rail_bottom
-    }
+    ota_rect m1 [apply $column $loadout_left $pitch_load $load_fingers] \
+        [expr {$pmos_bottom - 0.30}] [apply $column $load_left $pitch_load 0] \
+        [expr {$pmos_bottom - 0.14}]
 
     # Drop vias on the PMOS gates where the input tracks rise
-    foreach {x y} [list $mirror_x $load_y $first_x $pmos_y] {
-        ota_rect m1 [expr {$x - 0.145}] [expr {$y - 2.93}] \
-            [expr {$x + 0.145}] [expr {$y - 2.64}]
-        ota_pad via1 $x [expr {$y - 2.785}] 0.1
+    foreach x [list $mirror_x $first_x] {
+        ota_rect m1 [expr {$x - 0.145}] [expr {$pmos_bottom - 0.43}] \
+            [expr {$x + 0.145}] [expr {$pmos_bottom - 0.14}]
+        ota_pad via1 $x [expr {$pmos_bottom - 0.285}] 0.1
     }
     ota_rect m2 [expr {$mirror_x - 0.2}] $mirror_track [expr {$mirror_x + 0.2}] \
-        [expr {$load_y - 2.63}]
+        [expr {$pmos_bottom - 0.13}]
     ota_rect m2 [expr {$first_x - 0.2}] $first_track [expr {$first_x + 0.2}] \
-        [expr {$pmos_y - 2.63}]
+        [expr {$first_y + 0.2}]
 
     # Place the nulling resistor upright beside the Miller capacitor
     set null_x 50.7
-    set null_y [expr {$load_y + 1.84}]
+    set null_y [expr {$first_y + 1.84}]
     ota_device null rppd $null_x $null_y "" w 1 l 3.2 bar 0 guard 0
 
-    # Strap the loadout drains on to the resistor's lower head
-    ota_rect m2 [expr {$loadout_left + 0.05}] [expr {$load_y - 0.2}] \
-        [expr {$null_x + 0.2}] [expr {$load_y + 0.2}]
+    # Strap the loadout drains and the output gate on to the resistor's lower head
+    ota_rect m2 [expr {$first_x - 0.2}] [expr {$first_y - 0.2}] \
+        [expr {$null_x + 0.2}] [expr {$first_y + 0.2}]
 
     # Strap the output drains across to the sink riser
-    ota_rect m2 [expr {$out_left + 0.05}] [expr {$pmos_y - 0.2}] \
-        [expr {$out_x + 0.25}] [expr {$pmos_y + 0.2}]
-    ota_rect m2 [expr {$out_x - 0.25}] [expr {[lindex $bias_rows 0] - 0.5}] \
-        [expr {$out_x + 0.25}] [expr {$pmos_y + 0.2}]
+    ota_rect m2 [expr {$out_left + 0.05}] [expr {$out_y - 0.2}] \
+        [expr {$out_x + 0.25}] [expr {$out_y + 0.2}]
+    ota_rect m2 [expr {$out_x - 0.25}] [expr {[lindex $bias_rows 0] - 1.2}] \
+        [expr {$out_x + 0.25}] [expr {$out_y + 0.2}]
 
     # Draw the n-well and its tie under the vdd rail
-    ota_rect nwell 1.9 [expr {$load_y - 2.85}] $well_right [expr {$height - 0.4}]
-    ota_tap nsd nsc $out_left [expr {$out_left + $out_width}] [expr {$height - 1.0}]
+    ota_rect nwell 1.9 [expr {$pmos_bottom - 0.35}] [expr {$load_right + 0.4}] \
+        [expr {$height - 0.4}]
+    ota_tap nsd nsc $out_left $load_right [expr {$height - 1.0}]
 
     # Place the Miller capacitor over the lower left of the block
     # Via4 must stay 0.81 um from the MIM, so both plates are reached from
@@ -366,17 +418,17 @@ proc spemux_ota_draw {} {
         [expr {$null_x + 0.82}] [expr {$zero_y + 0.82}]
     ota_stack $null_x $zero_y 2 6
     set plate_x [expr {$cap_right + 1.6}]
-    ota_rect m5 [expr {$cap_right}] [expr {$pmos_y - 0.3}] \
-        [expr {$plate_x + 0.2}] [expr {$pmos_y + 0.3}]
-    ota_stack $plate_x $pmos_y 2 5
+    ota_rect m5 [expr {$cap_right}] [expr {$out_y - 0.3}] \
+        [expr {$plate_x + 0.2}] [expr {$out_y + 0.3}]
+    ota_stack $plate_x $out_y 2 5
 
     # Draw the rails and pins
     ota_pin vdd 5 m1 0 $rail_bottom $width $height
     ota_pin vss 6 m1 0 0 $width 2.0
     ota_pin inp 1 m2 [expr {$inp_x - 0.2}] [expr {$gate_y - 0.1}] [expr {$inp_x + 0.2}] $height
     ota_pin inn 2 m2 [expr {$inn_x - 0.2}] $inn_bottom [expr {$inn_x + 0.2}] $height
-    set out_stub_x [apply $column $out_left $pitch_out 44]
-    ota_pin out 3 m2 [expr {$out_stub_x - 0.2}] [expr {$pmos_y - 0.2}] \
+    set out_stub_x [apply $column $out_left $pitch_out 16]
+    ota_pin out 3 m2 [expr {$out_stub_x - 0.2}] [expr {$out_y - 0.2}] \
         [expr {$out_stub_x + 0.2}] $height
     ota_pin ibias 4 m2 [expr {$ibias_x - 0.2}] 0 [expr {$ibias_x + 0.2}] 2.0
 
