@@ -11,7 +11,6 @@ Spemux frame
 .param hold_spacing=1
 .param tstop={thold + 7.5*period}
 .param tedge=1n
-.param tmax=1n
 
 * taps 0.8 V apart, moving 0.1 V/us through the sampling edge
 vsrc0 src0 0 pwl(0 0.17 {thold-200n} 0.17 {thold+200n} 0.13)
@@ -24,7 +23,11 @@ vsrc6 src6 0 pwl(0 0.17 {thold-200n} 0.17 {thold+200n} 0.13)
 vsrc7 src7 0 pwl(0 0.93 {thold-200n} 0.93 {thold+200n} 0.97)
 
 * KLU solves the extracted pairs about a tenth faster than the default solver,
-* with the same figures.
+* with the same figures. Capping the step at 10 ns rather than the 1 ns print
+* step lets the quiet hold take long steps. It moved no printed figure of the
+* slow frames by more than 0.01 mV or 0.18 ns, and a 20 ns cap moved a settle
+* time by 0.25 ns.
+.param tmax=10n
 .option klu
 .tran 1n {tstop} 0 {tmax}
 .meas tran supply_current avg i(vdd) from={thold} to={tstop}

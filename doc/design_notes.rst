@@ -19,7 +19,7 @@ Switch fingers
    With two fingers of 5 um, the 10 um transmission gate read 1.10 kOhm at 0.55 V in the slow corner against 0.88 kOhm with one finger, because narrow fingers have a higher threshold. The switches use one finger, and the layout must keep it.
 
 Wide single-finger devices
-   A 200 um PMOS drawn as one finger showed a gate voltage of 0.69 V against 0.39 V with 20 fingers. The amplifier keeps its fingers at 5 um or less.
+   A 200 um PMOS drawn as one finger showed a gate voltage of 0.69 V against 0.39 V with 20 fingers. The amplifier keeps its fingers between 5 and 10 um, and its mirror devices at 8 um.
 
 Low crossover when hot
    The first amplifier crossed over at only 10.3 MHz at ss, 1.08 V, 85 C with wcs capacitors, below the 12 MHz of the settling budget. The input pair was doubled to 8 um (120 uS at 27 C) and the nulling resistor raised to 5.2 kOhm to restore the margin.
