@@ -216,3 +216,48 @@ The landed design was run again in a clean clone, read as netlists, layout and f
      - low
      - S1 is sized at its worst level over 0.15 to 0.95 V, 7 um NMOS and 14 um PMOS.
      - transfer bench, printing the tracking lag at each level including 0.7 V.
+
+Review of the simulation cost
+-----------------------------
+
+The slot-ahead design was run again in a clean clone under `/usr/bin/time`, and one more reviewer read the plan's sections on simulation cost, the whole drawn core and sixteen channels against the netlists and the CI figures. R35 and R37 plan the sixteen-channel core, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - `.ci/run` cost 186 CPU-minutes (user plus system with its children) and took 91 minutes on a machine pinned to two cores. The drawn core and sixteen channels would take it past the two hours that CI allows. The cost was the extracted pair (560 transistors and 538 wiring capacitors, because every drawn finger is a device) and a 1 ns cap on every time step.
+     - high
+     - Budgets of 300 transistors in the extracted pair, 4 CPU-minutes a whole-core frame and 120 CPU-minutes for `.ci/run`, with no row, corner or frame dropped. The amplifier is redrawn in fingers of 8 to 10 um, the frame and feedthrough decks cap their step at 10 ns, and the frame's lead-in is trimmed to 0.6 us.
+     - doc/cpu_time.rst, with one frame timed alone and the total of the clean-clone run from `/usr/bin/time`; the pending row ci_time while the total is over.
+   * - R34
+     - With the amplifier's diode in wider fingers, the flip delay's sink, one 2 um finger, would carry a smaller share of the cell's current or lose its match through the narrow-width threshold shift, and the preset would leave its 21 to 28 ns.
+     - high
+     - The sink is one 8 um by 2 um finger of the new diode and the ramp MIM is 15 um square, four times the area. The bias block's outputs are redrawn in whole fingers of one width (4 um).
+     - own row model_preset (22.1 ns at typical in a model run), preset_ns printed by every frame run, the history rows.
+   * - R35
+     - Sixteen-channel rows at every corner, feedthrough included, would add about 195 CPU-minutes.
+     - high
+     - Sixteen channels get a configuration of their own with settling and phase margin at every corner, 10 MS/s and power at typical and droop at fast. Feedthrough, transfer and offset stay on the eight-channel core, whose tile and cell are the same.
+     - covered when the sixteen-channel core is built (not built yet).
+   * - R36
+     - A pair of 250 transistors cannot hold the switches, flip gates and dummies, and fewer fingers alone cut a frame's devices by only 1.4 to 1.75 times.
+     - medium
+     - A pair budget of 300 transistors, and the time step and the lead-in timed on one frame at one corner before the budget was counted on.
+     - doc/cpu_time.rst: the frame timed at 1 ns and at 10 ns, and the extracted pair's device count.
+   * - R37
+     - The sixteen-channel line was costed like the eight-channel one. Fifteen idle cells and 1 mm of line add about 0.8 pF, so both loop poles fall by about 15 % with no phase-margin row on that line.
+     - medium
+     - The loop bench gets a sixteen-channel line and a phase-margin row at every corner, power at typical, and 10 MS/s at typical only.
+     - covered when the sixteen-channel core is built (not built yet).
+   * - R38
+     - At ss, 85 C and 1.08 V with CLK at 5 MHz, the frame on the extracted pairs read 1.35 mV 75 ns into its worst slot. None of the 10 MS/s rows ran that crossing.
+     - medium (stretch)
+     - The amplifier's mirror is re-centred upward to 2:12:24 fingers of 8 um (96 uA tail and 192 uA sink at full current, against 84 and 164 uA) while it is redrawn. The first attempt met the row (see the design notes).
+     - own stretch row settling_10msps_slow_hot, the frame at slow with 85 C and CLK at 5 MHz.
