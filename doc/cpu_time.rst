@@ -1,47 +1,100 @@
 CPU time of the benches
 =======================
 
-Each bench below was run by `signoff run` in the clean-clone run of `.ci/run` on 8 cores, one ngspice thread a run. The times are the wall time of each run, from its command file to its last log, while signoff ran eight benches at a time and the feedthrough and model benches each ran their decks side by side, so up to fourteen simulations shared the eight cores. They are therefore about twice the CPU time of a run on an idle core. The frame, feedthrough, droop, pair and model benches simulate the extracted pair, the others the schematic.
+A CI run must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held to 120 CPU-minutes, user plus system time with its children, as `/usr/bin/time -v` reports it. One ngspice thread runs a simulation.
+
+Total
+-----
+
+The clean-clone run of `.ci/run` on the redrawn design (a fresh clone with an empty HOME and a copy of shared/ beside it, on 8 cores, commit 83d33bc) took 91.2 CPU-minutes (5435 s user and 36 s system) and 14.5 minutes of wall time. Both configurations ended in SIGNOFF PASS. The run before the redraw, measured the same way, took 186 CPU-minutes and 30 to 45 minutes on 8 cores. A machine pinned to two cores was not tried on the redrawn design. At 91 CPU-minutes it should end within about 50 minutes, and no bench runs more than five simulations side by side, so none comes near its time-out.
+
+Runs
+----
+
+Each figure below is the CPU time of one run of the redrawn design, taken with `/usr/bin/time -v` around `signoff sim` of that bench at the corner named, or around ngspice alone on the deck that `signoff sim` wrote. They ran while other runs shared the 8 cores, so they may read a little above an idle machine's. The lines follow the Simulation cost table of the architecture.
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
-     - what one run simulates
-     - time of one run
-   * - frame
-     - the whole core with the sequencer in d_cosim, 4.0 us at 2.5 MHz, 2.5 us at 5 MHz
-     - 26 min at tt, slow and fast among the first eight jobs; 12 to 13 min for the four runs that started once those were done (5 MHz at slow and fast, slow at 85 C, fast at 1.08 V); 20 min at tt and 5 MHz
-   * - feedthrough
-     - three decks side by side, each one frame of the whole core, 3.6 us
-     - 23 to 26 min a corner, for all three decks
-   * - model
-     - five transient runs of one extracted pair side by side, then the model in Icarus over 4096 frames
-     - 7.8 min at tt
+   * - run
+     - count in CI
+     - CPU of one run
+     - CPU-minutes in CI
+   * - frame, whole core, 4.0 us at 2.5 MHz (tt, slow, fast, fast at 1.08 V, slow at 85 C)
+     - 5
+     - 225 s at tt, ngspice alone
+     - 19
+   * - frame, whole core, 2.5 us at 5 MHz (tt, slow, fast, slow at 85 C)
+     - 4
+     - 199 s at tt, ngspice alone
+     - 13
+   * - feedthrough, three one-frame decks a corner
+     - 9
+     - 214 s (641 s for the three decks at fast)
+     - 32
    * - droop
-     - four pairs on their lines, each read cell with its own bias and flip delay, 2.6 us
-     - 10.1 min at fast
+     - 1
+     - 126 s at fast
+     - 2.1
+   * - model bench, five pair runs side by side and the model in Icarus
+     - 1, and again for the fault preset_ramp_size
+     - 306 s at tt
+     - 10.2
    * - transfer
-     - one cell on the loaded line at nine levels, 7.2 us, and three AC runs
-     - 3.3 to 3.7 min
-   * - offset
-     - one cell, one mismatch sample, 0.76 us
-     - 11 to 21 s a sample, 40 samples at the slow corner
-   * - loop and noise
-     - operating points, AC and noise runs of the read loop
-     - under 0.5 min each
-   * - pair
-     - one extracted pair on the loaded line, two slots, 0.96 us
-     - 0.8 min at each corner
-   * - logic
-     - the Icarus sequencer test and the bench around the model, at 2.5 and 5 MHz
-     - about 6 s
-   * - flow
-     - synthesis, placement, clock tree, routing and two timing sessions of the sequencer, on two cores
-     - 1.5 min
+     - 3
+     - 71 s at tt
+     - 3.5
+   * - offset, 40 samples
+     - 1
+     - 180 s at slow
+     - 3.0
+   * - loop, noise and pair, each at three corners
+     - 9
+     - 5, 5 and 18 s at tt
+     - 1.4
+   * - logic and flow
+     - 1 each
+     - 61 s together
+     - 1.0
 
-The whole of `.ci/run` took 44.5 minutes (2667 s): 39 minutes for the rows of signoff/spemux.toml, 3.6 minutes for its five planted faults, about 2 minutes for signoff/spemux_pair.toml with its DRC, LVS and fault, and 20 s for the script tests. That misses the 30 minutes that CI aims at. A second clean-clone run, after only documents had changed, gave the same figures and took 45.2 minutes (2711 s).
+The rest of the total is the other faults (each reruns a short bench), the builds, DRC, LVS and extraction of the pair, and the script tests.
 
-The cause is the size of the extracted pair. With the slot-ahead amplifier it holds 653 devices and 538 wiring capacitors, against about 300 devices before, because the amplifier's bias mirror, input pair, load and output stage are drawn as 2 um and 5 um fingers (224 in each amplifier), and Magic extracts every finger as a device. A frame of the whole core therefore costs about twice the CPU time it did. The feedthrough bench now runs its three frames side by side, which took its longest run from 18 to 20 minutes in one deck to the length of one frame, but the rows now need seventeen frames of the whole core (eight frame runs and nine feedthrough decks), about 260 CPU minutes in this run, so no schedule on eight cores gets under about 32 minutes. Fewer, wider fingers in the amplifier's mirror devices would cut the extracted netlist, but they change the drawn amplifier and its matching, so the item stands on the pending list.
+Redraw
+------
 
-The crossings run (`make crossings JOBS=7`, outside CI) took 66 minutes while a clean-clone run shared the machine, and one of its frames (fast_cold) ran out of its half hour and was run again alone.
+The starting point was one frame at tt of the slot-ahead design, before the redraw: ngspice alone on the deck that `signoff sim signoff/spemux.toml frame --corner tt` wrote took 498 s (8.3 CPU-minutes) for a 4.0 us frame with a 1 ns step. Its extracted pair (the cells.spice of that run) held 560 transistors, 538 wiring capacitors, 10 MIMs and 2 resistors.
+
+The redrawn pair holds 298 transistors, 526 wiring capacitors, 10 MIMs and 2 resistors, from `signoff extract signoff/spemux_pair.toml spemux_pair`. The same frame at tt, now with the lead-in trimmed to HOLD at 0.613 us and the step capped at 10 ns, took 225 s (3.75 CPU-minutes) alone.
+
+The step cap was chosen on the redrawn pair (before the bias block's redraw) by running the frame bench at slow with 1 ns and with 10 ns side by side, every row's frame of that corner. Every printed figure (each slot's level, settle error and time to 1 mV, the preset, history and power) was compared. A 20 ns cap moved one settle time by 0.25 ns, outside the 0.2 ns that the comparison allows, so 10 ns is kept. The feedthrough decks were compared the same way at fast, and every slot's move agreed within 0.0004 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - frame at slow
+     - time points, 1 ns and 10 ns
+     - largest change of a settle error
+     - largest change of a settle time
+     - change of power
+   * - 2.5 MHz
+     - 8343 and 5765
+     - 0.0058 mV
+     - 0.11 ns
+     - 0.000006 mW
+   * - 5 MHz
+     - 6934 and 5710
+     - 0.0099 mV
+     - 0.10 ns
+     - 0.000003 mW
+   * - 5 MHz at 85 C
+     - 6721 and 5511
+     - 0.0041 mV
+     - 0.18 ns
+     - 0.000005 mW
+   * - 2.5 MHz at 85 C
+     - 8110 and 5571
+     - 0.0070 mV
+     - 0.18 ns
+     - 0.000003 mW
+
+Run alone on a core, the 2.5 MHz frame at slow took 275 s with the 1 ns cap and 225 s with the 10 ns cap.

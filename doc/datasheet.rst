@@ -75,7 +75,7 @@ A frame starts on a rising edge of HOLD. Slot 0 starts on a rising CLK edge two 
 
 You must take the channel order from FIRST. Count CLK edges from the one that ends the slot in which FIRST was high, not from HOLD or BUSY, because the latency from HOLD to slot 0 varies by one period. The value of a slot is the line just before the CLK edge that ends it. Convert there, or anywhere after 150 ns into the slot.
 
-Each slot opens with the cell's amplifier as a follower, which drives the line to VCM for about 23.7 ns at typical (21.2 to 28.2 ns over the corners) before the capacitor is flipped. The line therefore dips to VCM at the start of every slot, whatever the previous channel held.
+Each slot opens with the cell's amplifier as a follower, which drives the line to VCM for about 21.8 ns at typical (19.2 to 26.4 ns over the corners, 17.2 ns at ff with 1.08 V) before the capacitor is flipped. The line therefore dips to VCM at the start of every slot, whatever the previous channel held.
 
 OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM and keeps whatever charge your ADC leaves on it. An ADC that samples outside BUSY reads an undefined level.
 
@@ -88,7 +88,7 @@ Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz and 1.8
 Slot-ahead bias and 10 MS/s
 ---------------------------
 
-Only the cell that drives the line needs a fast amplifier. Each amplifier therefore runs at its full current, 16 uA into its bias diode at typical, from one slot before its own slot to the end of it, and idles at 0.66 uA otherwise, enough to hold its follower at VCM. The sequencer gives each cell its enable (boost0 to boost7) straight from the slot flop that is set one slot ahead, and cell 0's from the flop that starts slot 0, half a period before it. At most two cells run at full current at any time, so the power is nearly the same at 5 and 10 MS/s. The cell's bias settles in the slot ahead, and the line preset, timed from the same bias, shortens with it.
+Only the cell that drives the line needs a fast amplifier. Each amplifier therefore runs at its full current, 16 uA into its bias diode at typical, from one slot before its own slot to the end of it, and idles at 0.66 uA otherwise, enough to hold its follower at VCM. The sequencer gives each cell its enable (boost0 to boost7) straight from the slot flop that is set one slot ahead, and cell 0's from the flop that starts slot 0, half a period before it. At most two cells run at full current at any time, so the power is nearly the same at 5 and 10 MS/s. The cell's bias settles in the slot ahead, and the line preset, timed from the same bias, shortens with it. Each output of the bias block also carries two mirror-sized fingers switched by its own boost, which put back the charge that its switch takes from the mirror gate shared by all eight outputs, so a neighbour's boost edge moves a reading cell's current for only 5 to 10 ns (a check deck of the bias block on the schematic, outside CI).
 
 At 10 MS/s you clock CLK at 5 MHz. Each slot is then 100 ns, and the line is within 1 mV of its final value 75 ns into the slot. Slot 0 starts 400 to 600 ns after HOLD, the readout takes 0.8 us and the frame at most 1.4 us, so HOLD edges must be at least 1.8 us apart. The boost enables and the timing are the same at both rates, and nothing else in the IP changes.
 
@@ -117,13 +117,13 @@ Timing
      - from one slot before its slot to the end of it
      - boost enable of the sequencer
    * - line preset at the start of a slot
-     - 23.7 ns typical, 21.2 to 28.2 ns over the corners
-     - model run (extracted pair)
+     - 21.8 ns typical, 26.4 ns slow, 19.2 ns fast
+     - CI, frame (extracted pairs)
    * - worst slot's time to within 1 mV for good, at 2.5 MHz
-     - 71.6 ns typical, 66.0 ns slow, 70.0 ns fast
+     - 53.6 ns typical, 64.2 ns slow, 65.8 ns fast
      - CI, frame (extracted pairs)
    * - the same at 5 MHz
-     - 68.5 ns typical, 66.5 ns slow, 67.5 ns fast
+     - 54.0 ns typical, 64.8 ns slow, 61.6 ns fast, 61.7 ns slow at 85 C
      - CI, frame (extracted pairs)
 
 Electrical characteristics
@@ -141,33 +141,33 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      - limit
      - source
    * - largest error of a slot, any input
-     - 4.30 mV
-     - 3.61 mV
-     - 4.56 mV
+     - 4.58 mV
+     - 3.97 mV
+     - 4.49 mV
      - 10 mV
      - CI, frame, extracted
    * - amplifier offset, follower level less VCM
-     - 0.717 mV
-     - 0.099 mV
-     - 1.32 mV
+     - 0.756 mV
+     - -0.166 mV
+     - 1.43 mV
      -
      - model run, extracted
    * - systematic offset of the follower at full current
-     - 0.436 mV
-     - -0.171 mV
-     - 1.10 mV
+     - 0.404 mV
+     - -0.226 mV
+     - 1.09 mV
      -
      - CI, loop, schematic
    * - transfer error, distance from the best-fit line
-     - 0.072 mV
-     - 0.057 mV
-     - 0.147 mV
+     - 0.073 mV
+     - 0.075 mV
+     - 0.141 mV
      - 1.5 mV
      - CI, transfer, schematic
    * - open-loop gain at 0.95 V
-     - 51.7 dB
-     - 45.9 dB
-     - 54.0 dB
+     - 50.8 dB
+     - 44.6 dB
+     - 53.2 dB
      -
      - CI, transfer, schematic
    * - tracking lag, spread over 0.15 to 0.95 V
@@ -177,15 +177,21 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      -
      - CI, transfer, schematic
    * - settling error 150 ns into a slot, 0.8 V between neighbours
-     - 0.035 mV
-     - 0.029 mV
-     - 0.040 mV
+     - 0.007 mV
+     - 0.004 mV
+     - 0.013 mV
      - 1 mV
      - CI, frame, extracted
    * - settling error 75 ns into a slot at 10 MS/s
-     - 0.655 mV
-     - 0.488 mV
-     - 0.559 mV
+     - 0.522 mV
+     - 0.427 mV
+     - 0.480 mV
+     - 1 mV (stretch)
+     - CI, frame at 5 MHz, extracted
+   * - the same at ss, 85 C and 1.08 V
+     -
+     - 0.634 mV
+     -
      - 1 mV (stretch)
      - CI, frame at 5 MHz, extracted
    * - feedthrough of a 0.4 V input step in hold
@@ -197,55 +203,55 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
    * - droop over a 1.6 us frame
      -
      -
-     - 0.070 mV
+     - 0.071 mV
      - 0.5 mV
      - CI, droop, extracted
    * - phase margin of the read loop, worst of 0.15, 0.55, 0.95 V and the preset
-     - 72.7 deg
-     - 70.0 deg
-     - 72.9 deg
+     - 73.3 deg
+     - 70.3 deg
+     - 73.8 deg
      - 55 deg
      - CI, loop, schematic
    * - phase margin of the idle follower at the idle current
-     - 75.0 deg
-     - 76.5 deg
-     - 73.0 deg
+     - 75.8 deg
+     - 77.3 deg
+     - 73.9 deg
      -
      - CI, loop, schematic
    * - read loop crossover at 0.55 V
-     - 34.9 MHz
-     - 31.3 MHz
-     - 34.6 MHz
+     - 40.1 MHz
+     - 35.2 MHz
+     - 39.4 MHz
      -
      - CI, loop, schematic
    * - power at 5 MS/s, whole frame, bias included
-     - 0.528 mW
+     - 0.614 mW
      -
      -
      - 1.6 mW
      - CI, frame, extracted
    * - power at 10 MS/s
-     - 0.538 mW
+     - 0.619 mW
      -
      -
      - 1.6 mW
      - CI, frame at 5 MHz, extracted
    * - held noise, estimate from .noise and kT/C
-     - 127.3 uV
-     - 129.7 uV
-     - 142.7 uV
+     - 129.3 uV
+     - 135.9 uV
+     - 143.7 uV
      - 150 uV (stretch)
      - CI, noise, schematic
    * - feedback factor of the read loop at 0.55 V
-     - 0.890
+     - 0.889
      - 0.910
      - 0.875
      -
      - CI, noise, schematic
    * - lowest SFDR of the eight channels
-     - 74.5 dB
-     - 73.3 dB
-     - 73.3 dB
+     - 74.4 dB
+     - 74.1 dB
+     - 72.7 dB
      -
      - model run, model
    * - offset yield, 40 mismatch samples within 10 mV
@@ -255,14 +261,14 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      - 38 of 40
      - CI, offset, schematic
 
-The held noise is an estimate, because ngspice has no periodic noise analysis. It adds the kT/C noise of the hold capacitor, over the loop's feedback factor, to the .noise of the read loop biased at full current as in a slot. At typical and 0.55 V the noise bench splits it into the input pair (46.9 uV), the mirror load (56.0 uV), the output stage (39.8 uV), the nulling resistor (37.2 uV) and kT/C (68.2 uV).
+The held noise is an estimate, because ngspice has no periodic noise analysis. It adds the kT/C noise of the hold capacitor, over the loop's feedback factor, to the .noise of the read loop biased at full current as in a slot. At typical and 0.55 V the noise bench splits it into the input pair (48.3 uV), the mirror load (57.0 uV), the output stage (39.5 uV), the nulling resistor (37.6 uV) and kT/C (68.2 uV).
 
 The SFDR comes from the model's long record: 4096 frames at the minimum HOLD spacing, with a coherent sine of 0.39 V amplitude about 0.55 V on every channel, each at its own frequency, converted at the end of each slot. No window is applied, since the record is coherent. The two cells of a pair differ (next section).
 
 Crosstalk within a pair
 -----------------------
 
-The two summing nets of a drawn pair are kept apart by the layout: each cell's summing bus runs on its own side of the capacitor row, the top plates are contacted by narrow strips far from the other cell's, and a grounded strip runs along each tile edge. The extraction finds no capacitance between the two summing nets (Magic's extraction counts none beyond 8 um, and narrower trial gaps put it near 0.2 fF) and 0.11 fF from each summing net to its partner's signal plate. The model bench fits 0.075 mV per volt of the partner's level into the cell read first and 0.184 mV per volt into the cell read second at typical, so a full-scale tone on one channel appears on its partner about 74 dB down or lower. Coupling between neighbouring pairs is not in these figures, because each pair is extracted alone. A trial extraction of two tiles side by side gave 0.22 fF between the summing nets across the tile boundary.
+The two summing nets of a drawn pair are kept apart by the layout: each cell's summing bus runs on its own side of the capacitor row, the top plates are contacted by narrow strips far from the other cell's, and a grounded strip runs along each tile edge. The extraction finds no capacitance between the two summing nets (Magic's extraction counts none beyond 8 um, and narrower trial gaps put it near 0.2 fF) and 0.08 and 0.11 fF from each summing net to its partner's signal plate. The model bench fits 0.056 mV per volt of the partner's level into the cell read first and 0.184 mV per volt into the cell read second at typical, so a full-scale tone on one channel appears on its partner about 74 dB down or lower. The model run at the fast corner fits 0.240 mV per volt into the cell read second and gives 72.7 dB, which the typical-only own rows do not judge. Coupling between neighbouring pairs is not in these figures, because each pair is extracted alone. A trial extraction of two tiles side by side gave 0.22 fF between the summing nets across the tile boundary.
 
 Curves
 ------
@@ -277,7 +283,7 @@ Curves
 
 .. figure:: spectrum_tt.png
 
-   Spectrum of IN0 in the model's long record at typical. The largest spur is IN0's own second harmonic, from the level dependence of the pedestal. On IN1, the cell read second, the largest spur is IN0's tone, 74.5 dB down. Plotted by `make datasheet-plots` from the model run.
+   Spectrum of IN0 in the model's long record at typical. The largest spur is IN0's own third harmonic, 85.6 dB down, from the level dependence of the pedestal. On IN1, the cell read second, the largest spur is IN0's tone, 74.4 dB down. Plotted by `make datasheet-plots` from the model run.
 
 .. figure:: spemux_pair.png
 
@@ -298,45 +304,45 @@ The model bench (`model` in signoff/spemux.toml) fits the parameters to transien
      - slow
      - fast
    * - offset
-     - 0.717 mV
-     - 0.099 mV
-     - 1.32 mV
+     - 0.756 mV
+     - -0.166 mV
+     - 1.43 mV
    * - pedestal at 0.15 and 0.95 V
-     - 1.83 and -1.09 mV
-     - 1.67 and -1.27 mV
-     - 1.31 and -1.86 mV
+     - 1.81 and -1.16 mV
+     - 1.93 and -1.09 mV
+     - 1.24 and -1.96 mV
    * - crosstalk into the cell read first, partner at 0.15 and 0.95 V
-     - 0.057 and 0.060 mV
-     - 0.060 and 0.070 mV
-     - 0.025 and 0.040 mV
+     - 0.038 and 0.045 mV
+     - 0.058 and 0.078 mV
+     - 0.009 and 0.021 mV
    * - crosstalk into the cell read second, partner at 0.15 and 0.95 V
-     - -0.543 and -0.396 mV
-     - -0.419 and -0.254 mV
-     - -0.666 and -0.487 mV
+     - -0.561 and -0.414 mV
+     - -0.407 and -0.260 mV
+     - -0.696 and -0.504 mV
    * - preset
-     - 23.7 ns
-     - 28.2 ns
-     - 21.2 ns
+     - 22.1 ns
+     - 26.8 ns
+     - 19.5 ns
    * - slew of the follower, rising and falling
-     - 239.6 and 46.5 V/us
-     - 88.8 and 30.3 V/us
-     - 306.9 and 56.4 V/us
+     - 249.3 and 52.3 V/us
+     - 89.3 and 30.8 V/us
+     - 323.0 and 68.1 V/us
    * - slew of the read loop, rising and falling
-     - 19.1 and 21.5 V/us
-     - 18.4 and 19.8 V/us
-     - 21.1 and 24.4 V/us
+     - 21.9 and 25.3 V/us
+     - 21.1 and 23.4 V/us
+     - 23.9 and 28.7 V/us
    * - settling time constant
-     - 3.63 ns
-     - 6.20 ns
-     - 3.48 ns
+     - 3.88 ns
+     - 5.53 ns
+     - 3.55 ns
    * - droop
-     - -0.00014 mV/us
-     - 0.00008 mV/us
-     - -0.076 mV/us
+     - -0.00058 mV/us
+     - 0.00041 mV/us
+     - -0.074 mV/us
    * - largest difference from the transistors, nine levels
-     - 0.222 mV
-     - 0.253 mV
-     - 0.220 mV
+     - 0.209 mV
+     - 0.234 mV
+     - 0.210 mV
 
 The specification holds the agreement to 0.5 mV at typical. The pedestal and crosstalk are fitted at 0.15, 0.35, 0.55, 0.75 and 0.95 V with the crosstalk of a mid-range partner into the cell read first taken as zero, and the model interpolates linearly between them. The droop is taken at mid-range. The model takes no bias state, because every read happens at full current. It also leaves out the tracking lag of the input, a delay of about 12 ns common to all channels.
 

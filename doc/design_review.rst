@@ -235,12 +235,12 @@ The slot-ahead design was run again in a clean clone under `/usr/bin/time`, and 
      - `.ci/run` cost 186 CPU-minutes (user plus system with its children) and took 91 minutes on a machine pinned to two cores. The drawn core and sixteen channels would take it past the two hours that CI allows. The cost was the extracted pair (560 transistors and 538 wiring capacitors, because every drawn finger is a device) and a 1 ns cap on every time step.
      - high
      - Budgets of 300 transistors in the extracted pair, 4 CPU-minutes a whole-core frame and 120 CPU-minutes for `.ci/run`, with no row, corner or frame dropped. The amplifier is redrawn in fingers of 8 to 10 um, the frame and feedthrough decks cap their step at 10 ns, and the frame's lead-in is trimmed to 0.6 us.
-     - doc/cpu_time.rst, with one frame timed alone and the total of the clean-clone run from `/usr/bin/time`; the pending row ci_time while the total is over.
+     - doc/cpu_time.rst: 298 transistors in the pair, one frame at 3.75 CPU-minutes alone, and 91.2 CPU-minutes for the clean-clone run of `.ci/run`.
    * - R34
      - With the amplifier's diode in wider fingers, the flip delay's sink, one 2 um finger, would carry a smaller share of the cell's current or lose its match through the narrow-width threshold shift, and the preset would leave its 21 to 28 ns.
      - high
-     - The sink is one 8 um by 2 um finger of the new diode and the ramp MIM is 15 um square, four times the area. The bias block's outputs are redrawn in whole fingers of one width (4 um).
-     - own row model_preset (22.1 ns at typical in a model run), preset_ns printed by every frame run, the history rows.
+     - The sink is one 8 um by 2 um finger of the new diode and the ramp MIM is 15 um square, four times the area. The bias block's outputs are redrawn in whole fingers of one width (4 um). The preset spans 19.2 to 26.4 ns over the corners, so its fast end stands on the pending list.
+     - own row model_preset (22.1 ns at typical in CI), preset_ns printed by every frame run, the history rows.
    * - R35
      - Sixteen-channel rows at every corner, feedthrough included, would add about 195 CPU-minutes.
      - high

@@ -2,7 +2,7 @@
 
 Spemux is an eight-channel simultaneous sample-and-hold multiplexer for the telemetry ADC of a multi-phase power-management chip, on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. A rising edge of HOLD samples all eight taps at one instant. The cells are then read one at a time onto a single line, the ADC's 2 pF sampling capacitor, one channel on each CLK edge at 5 MS/s, each settled to 1 mV.
 
-Each channel is a flip-around sample-and-hold cell with its own two-stage Miller amplifier, after the multiplexer in "Low Power, High Dynamic Range Analogue Multiplexer for Multi-Channel Parallel Recording of Neuronal Signals Using Multi-Electrode Arrays" (sections II.A and II.B), moved to a 1.2 V supply and an amplifier input fixed at VCM. A SystemVerilog sequencer opens the sampling switches on HOLD and walks one read enable through the cells on both clock edges, so the line changes channel only on a clock edge. Each amplifier runs at full current only in its own slot and the slot before it, and idles otherwise, so one design meets 5 MS/s and 10 MS/s (CLK at 5 MHz) at about half a milliwatt.
+Each channel is a flip-around sample-and-hold cell with its own two-stage Miller amplifier, after the multiplexer in "Low Power, High Dynamic Range Analogue Multiplexer for Multi-Channel Parallel Recording of Neuronal Signals Using Multi-Electrode Arrays" (sections II.A and II.B), moved to a 1.2 V supply and an amplifier input fixed at VCM. A SystemVerilog sequencer opens the sampling switches on HOLD and walks one read enable through the cells on both clock edges, so the line changes channel only on a clock edge. Each amplifier runs at full current only in its own slot and the slot before it, and idles otherwise, so one design meets 5 MS/s and 10 MS/s (CLK at 5 MHz) at about 0.6 mW.
 
 ```
  IN0..IN7 (10 kOhm) ──► spemux_cell ×8 (as 4 × spemux_pair) ──► OUT, the line (2 pF)
@@ -22,30 +22,31 @@ Every figure below comes from one run of `make check` in a clean clone (the whol
 
 | row | limit | tt | slow | fast | bench | netlist |
 |---|---|---|---|---|---|---|
-| function, largest slot error | 10 mV | 4.30 mV | 3.61 mV | 4.56 mV | frame | extracted |
-| settling, 150 ns into the slot | 1 mV | 0.035 mV | 0.029 mV | 0.040 mV | frame | extracted |
-| settling at ss, 85 C, 1.08 V, own row | 1 mV | | 0.037 mV | | frame | extracted |
-| settling at 10 MS/s, 75 ns into the slot (stretch, and own rows at slow and fast) | 1 mV | 0.655 mV | 0.488 mV | 0.559 mV | frame at 5 MHz | extracted |
-| power at 5 MS/s | 1.6 mW | 0.528 mW | | | frame | extracted |
-| power at 10 MS/s, own row | 1.6 mW | 0.538 mW | | | frame at 5 MHz | extracted |
-| history, own row | 1 mV | 0.096 mV | 0.066 mV | 0.071 mV | frame | extracted |
-| history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.136 mV | frame | extracted |
+| function, largest slot error | 10 mV | 4.58 mV | 3.97 mV | 4.49 mV | frame | extracted |
+| settling, 150 ns into the slot | 1 mV | 0.007 mV | 0.004 mV | 0.013 mV | frame | extracted |
+| settling at ss, 85 C, 1.08 V, own row | 1 mV | | 0.024 mV | | frame | extracted |
+| settling at 10 MS/s, 75 ns into the slot (stretch, and own rows at slow and fast) | 1 mV | 0.522 mV | 0.427 mV | 0.480 mV | frame at 5 MHz | extracted |
+| settling at 10 MS/s at ss, 85 C, 1.08 V, own stretch row | 1 mV | | 0.634 mV | | frame at 5 MHz | extracted |
+| power at 5 MS/s | 1.6 mW | 0.614 mW | | | frame | extracted |
+| power at 10 MS/s, own row | 1.6 mW | 0.619 mW | | | frame at 5 MHz | extracted |
+| history, own row | 1 mV | 0.046 mV | 0.014 mV | 0.068 mV | frame | extracted |
+| history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.108 mV | frame | extracted |
 | feedthrough, largest move of a read output | 1 mV | 0.014 mV | 0.012 mV | 0.051 mV | feedthrough | extracted |
-| hold droop over 1.6 us (and own row at half of it) | 0.5 mV (0.25 mV) | | | 0.070 mV | droop | extracted |
-| pair settling, the pair alone | 1 mV | 0.004 mV | 0.003 mV | 0.016 mV | pair | extracted |
-| transfer, distance from the best-fit line | 1.5 mV | 0.072 mV | 0.057 mV | 0.147 mV | transfer | schematic |
+| hold droop over 1.6 us (and own row at half of it) | 0.5 mV (0.25 mV) | | | 0.071 mV | droop | extracted |
+| pair settling, the pair alone | 1 mV | 0.009 mV | 0.006 mV | 0.015 mV | pair | extracted |
+| transfer, distance from the best-fit line | 1.5 mV | 0.073 mV | 0.075 mV | 0.141 mV | transfer | schematic |
 | offset yield, 40 mismatch samples within 10 mV | 38 of 40 | | 40 of 40 | | offset | schematic |
-| phase margin, worst of read and preset | 55 deg | 72.7 deg | 70.0 deg | 72.9 deg | loop | schematic |
-| held noise, estimate (stretch) | 150 uV | 127.3 uV | 129.7 uV | 142.7 uV | noise | schematic |
-| model agreement, nine levels | 0.5 mV | 0.222 mV | | | model | extracted and model |
+| phase margin, worst of read and preset | 55 deg | 73.3 deg | 70.3 deg | 73.8 deg | loop | schematic |
+| held noise, estimate (stretch) | 150 uV | 129.3 uV | 135.9 uV | 143.7 uV | noise | schematic |
+| model agreement, nine levels | 0.5 mV | 0.209 mV | | | model | extracted and model |
 | crosstalk into a pair's cell, per volt of its partner, own row | 0.2 mV/V | 0.184 mV/V | | | model | extracted |
-| lowest SFDR of the eight channels, own row | 74 dB | 74.5 dB | | | model | model |
-| line preset that the model fits, own row | 17.8 to 29.6 ns | 23.7 ns | | | model | extracted |
+| lowest SFDR of the eight channels, own row | 74 dB | 74.4 dB | | | model | model |
+| line preset that the model fits, own row | 17.8 to 29.6 ns | 22.1 ns | | | model | extracted |
 | sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic | RTL and model |
 | setup and hold slack, slow and fast libraries, 5 % derate, gating checks included | 0 ns | 0.667 and 0.114 ns | | | flow | routed |
 | routing and antenna violations | 0 | 0 | | | flow | routed |
 
-The worst slot reaches 1 mV for good 71.6 ns into its 200 ns slot at typical, 66.0 ns at slow and 70.0 ns at fast, and with CLK at 5 MHz 68.5 ns into its 100 ns slot at typical, 66.5 ns at slow and 67.5 ns at fast, so the same design serves 10 MS/s. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures.
+The worst slot reaches 1 mV for good 53.6 ns into its 200 ns slot at typical, 64.2 ns at slow and 65.8 ns at fast, and with CLK at 5 MHz 54.0 ns into its 100 ns slot at typical, 64.8 ns at slow, 61.6 ns at fast and 61.7 ns at slow with 85 C, so the same design serves 10 MS/s. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures.
 
 ![One frame at typical](doc/frame_tt.png)
 
@@ -57,7 +58,7 @@ The drawn core is spemux_pair, two adjacent cells in a tile of 120 um by 135.4 u
 
 ![The drawn pair](doc/spemux_pair.png)
 
-From the bottom, the tile holds the two amplifiers as mirror images, the two switch blocks, a routing channel and the row of hold capacitors. Each hold capacitor is four unit MIMs of 12.86 um, and the eight units of the pair stand in one common-centroid row in the order A B B A B A A B. The summing node is the top plate of each unit, so the signal plate shields it from the substrate. Each top plate is contacted by a 2 um strip down its middle, each cell's summing bus runs on its own side of the row, and a Metal2 strip tied to vss runs along each tile edge, so the two summing nets of a pair stay more than 8 um apart. Each amplifier's input pair is placed dummy, A B B A A B B A, dummy, and its 3.3 pF Miller capacitor takes the lower outer corner of the tile. Every switch is one finger. The vcm, out, sample and track buses cross the whole tile on Metal3, and IN, read and flip of each cell rise from the bottom edge on Metal4 at the far side of the switch block from the summing stub.
+From the bottom, the tile holds the two amplifiers as mirror images, the two switch blocks, a routing channel and the row of hold capacitors. Each hold capacitor is four unit MIMs of 12.86 um, and the eight units of the pair stand in one common-centroid row in the order A B B A B A A B. The summing node is the top plate of each unit, so the signal plate shields it from the substrate. Each top plate is contacted by a 2 um strip down its middle, each cell's summing bus runs on its own side of the row, and a Metal2 strip tied to vss runs along each tile edge, so the two summing nets of a pair stay more than 8 um apart. Each amplifier's bias mirror is two rows of 8 um by 2 um fingers, each row sink, tail, diode, tail, sink about one centre, so the 2:12:24 ratio of diode, tail and sink is set by whole fingers. Its input pair is placed dummy, A B B A A B B A, dummy, its load and output stage are drawn in fingers of 9.3 and 10 um, and its 3.3 pF Miller capacitor takes the lower outer corner of the tile. Every switch is one finger. The extracted pair holds 298 transistors, because every drawn finger becomes a device of the netlist that the benches simulate. The vcm, out, sample and track buses cross the whole tile on Metal3, and IN, read and flip of each cell rise from the bottom edge on Metal4 at the far side of the switch block from the summing stub.
 
 | port | layer | edge |
 |---|---|---|
@@ -66,7 +67,7 @@ From the bottom, the tile holds the two amplifiers as mirror images, the two swi
 | vcm, out, sample, track | Metal3 | left and right, full width |
 | vdd, vss | Metal1 | left and right, full width |
 
-signoff/spemux_pair.toml checks the drawn pair alone: DRC in the kit's KLayout deck, LVS against ip/spemux_pair.sp (132 devices and 14 ports), extraction of its wiring capacitance, and the pair bench, which reads the two cells holding levels 0.8 V apart on a loaded line. Two copies placed side by side at a 120 um pitch passed the kit's DRC in a trial run outside CI, with 0.22 fF between the summing nets across the tile boundary. The extraction of the pair finds no capacitance between either input and its summing net, none between the two summing nets (Magic counts no coupling beyond 8 um, and trial rows with narrower gaps put it near 0.2 fF), and 0.11 fF from each summing net to its partner's signal plate.
+signoff/spemux_pair.toml checks the drawn pair alone: DRC in the kit's KLayout deck, LVS against ip/spemux_pair.sp (132 devices and 14 ports), extraction of its wiring capacitance, and the pair bench, which reads the two cells holding levels 0.8 V apart on a loaded line. Two copies placed side by side at a 120 um pitch passed the kit's DRC in a trial run outside CI, with 0.22 fF between the summing nets across the tile boundary. The extraction of the pair finds no capacitance between either input and its summing net, none between the two summing nets (Magic counts no coupling beyond 8 um, and trial rows with narrower gaps put it near 0.2 fF), and 0.08 and 0.11 fF from each summing net to its partner's signal plate.
 
 ## Pins
 
@@ -87,13 +88,13 @@ Slot k reads INk. Slot 0 starts on a rising CLK edge two or three periods after 
 
 Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz and 1.8 us apart at 5 MHz. A HOLD edge in the half period after BUSY falls is not seen, because the end-of-frame clear is still asserted then.
 
-Each slot opens with the cell's amplifier as a follower driving the line to VCM before its capacitor is flipped. The preset lasts about 21 to 28 ns over the corners (model run), timed by a copy of the cell's full bias current that discharges a small MIM. Without it, a cell that holds 0.15 V and is flipped onto a line left at 0.95 V lifts its summing plate above VDD at low supply and loses charge.
+Each slot opens with the cell's amplifier as a follower driving the line to VCM before its capacitor is flipped. The preset lasts 21.8 ns at typical and 19.2 to 26.4 ns over the corners (frame bench on the extracted pairs), timed by a copy of the cell's full bias current that discharges a small MIM. Without it, a cell that holds 0.15 V and is flipped onto a line left at 0.95 V lifts its summing plate above VDD at low supply and loses charge.
 
 OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM, and an ADC that samples outside BUSY reads an undefined level.
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench now, and the pending list holds the parts of the whole drawn core that are not built yet (its layout, its configuration with the locked row core_settling, the droop bench on two cores and the core's layout fault), and the CI-time aim that the last run missed. In the last clean-clone run of `make check`, signoff/spemux.toml (the core with its drawn pairs) and signoff/spemux_pair.toml (the drawn pair) both ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all five planted faults caught and 56 script tests passed. The run took 44.5 minutes on 8 cores, and a second clean-clone run after only documents had changed gave the same figures in 45.2 minutes, over the 30 minutes that CI aims at (see doc/cpu_time.rst).
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench now, and the pending list holds the parts of the whole drawn core that are not built yet (its layout, its configuration with the locked row core_settling, the droop bench on two cores and the core's layout fault), and the preset's span over the corners, which the redraw in wider fingers left outside the 21 to 28 ns that the plan gives. In the last clean-clone run of `make check`, signoff/spemux.toml (the core with its drawn pairs) and signoff/spemux_pair.toml (the drawn pair) both ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all five planted faults caught and 56 script tests passed. The run took 14.5 minutes on 8 cores and 91.2 CPU-minutes, within the 120 CPU-minutes that keep CI within an hour on 2 cores (see doc/cpu_time.rst).
 
 These commands build and check everything:
 
