@@ -6,7 +6,7 @@ A CI run must finish within two hours on a machine of two cores, so the whole of
 Total
 -----
 
-The clean-clone run of `.ci/run` on the redrawn design (a fresh clone with an empty HOME and a copy of shared/ beside it, on 8 cores, commit 83d33bc) took 91.2 CPU-minutes (5435 s user and 36 s system) and 14.5 minutes of wall time. Both configurations ended in SIGNOFF PASS. The run before the redraw, measured the same way, took 186 CPU-minutes and 30 to 45 minutes on 8 cores. A machine pinned to two cores was not tried on the redrawn design. At 91 CPU-minutes it should end within about 50 minutes, and no bench runs more than five simulations side by side, so none comes near its time-out.
+The clean-clone run of `.ci/run` on the redrawn design (a fresh clone with an empty HOME and a copy of shared/ beside it, on 8 cores, commit 83d33bc) took 91.2 CPU-minutes (5435 s user and 36 s system) and 14.5 minutes of wall time. Both configurations ended in SIGNOFF PASS. A second clean-clone run, after only documents, the pending list and one reason text had changed, gave the same values.csv for both configurations in 89.7 CPU-minutes and 14.3 minutes. The run before the redraw, measured the same way, took 186 CPU-minutes and 30 to 45 minutes on 8 cores. A machine pinned to two cores was not tried on the redrawn design. At 91 CPU-minutes it should end within about 50 minutes, and no bench runs more than five simulations side by side, so none comes near its time-out.
 
 Runs
 ----
