@@ -38,7 +38,7 @@ Boost edges on the shared mirror gate
    When one output's boost switch closed, its twelve full fingers took channel charge from the mirror gate that all eight outputs share. In a check deck of the bias block loaded by each cell's diode, the other cells' currents moved by 15 % (full) and 36 % (idle) at typical and took about 150 ns to return within 1 %, longer than the slot ahead in which a cell's bias must settle at 10 MS/s. Shorter cascodes cut the kick to about 6 % but still left 140 ns. Each output now carries two mirror-sized fingers with source and drain on boost and gate on the mirror gate, which put back the opposite charge on every edge. The neighbours then recover within 5 to 10 ns at all five crossings of the check (tt, slow, fast, ss at 85 C, ff at -20 C). Loaded by the amplifier's whole gate, a cell's own bias node still takes 80 to 105 ns to reach 1 % after its boost rises, of which an ideal current step would take 87 to 104 ns, so the rest is the node's own gate capacitance.
 
 Fewer, wider fingers
-   The extracted pair held 560 transistors, because every drawn finger is a device and each amplifier was drawn as 224 fingers, 132 of them 2 um by 2 um mirror units. The amplifier is now drawn in 97 fingers: diode, tail and sink as 2, 12 and 24 fingers of 8 um by 2 um in two rows that share one centre, the load and the output stage in fingers of 9.3 and 10 um, and the input pair unchanged. The pair holds 298 transistors. The flip delay's sink became one 8 um finger of the diode and its ramp MIM grew from 7.5 to 15 um square, so the preset stays within 21 to 28 ns. The bias block is drawn in 4 um fingers, 120 in all against 245. The clean-clone CI runs before and after the redraw gave, on the schematic cell benches: phase margin 72.7 and 73.3 deg at typical, held noise 127.3 and 129.3 uV at typical and 142.7 and 143.7 uV at fast, transfer 0.057 and 0.075 mV at slow and 0.147 and 0.141 mV at fast, offset yield 40 of 40 both. On the extracted pairs they gave droop 0.070 and 0.071 mV at fast, settling 0.035 and 0.007 mV at typical, and power 0.528 and 0.614 mW, the last from the larger tail and sink. The model bench at typical gave agreement 0.222 and 0.209 mV, crosstalk 0.184 and 0.184 mV/V, SFDR 74.5 and 74.4 dB and preset 23.7 and 22.1 ns. The noise rose by about 1 uV with the larger output current.
+   The extracted pair held 560 transistors, because every drawn finger is a device and each amplifier was drawn as 224 fingers, 132 of them 2 um by 2 um mirror units. The amplifier is now drawn in 97 fingers: diode, tail and sink as 2, 12 and 24 fingers of 8 um by 2 um in two rows that share one centre, the load and the output stage in fingers of 9.3 and 10 um, and the input pair unchanged. The pair holds 298 transistors. The flip delay's sink became one 8 um finger of the diode and its ramp MIM grew from 7.5 to 15 um square, so the preset stays within 21 to 28 ns. The bias block is drawn in 4 um fingers, 120 in all against 245. The clean-clone CI runs before and after the redraw gave, on the schematic cell benches: phase margin 72.7 and 73.3 deg at typical, held noise 127.3 and 129.3 uV at typical and 142.7 and 143.7 uV at fast, transfer 0.057 and 0.075 mV at slow and 0.147 and 0.141 mV at fast, offset yield 40 of 40 both. On the extracted pairs they gave droop 0.070 and 0.071 mV at fast, settling 0.035 and 0.007 mV at typical, and power 0.528 and 0.614 mW, the last from the larger tail and sink. The model bench at typical gave agreement 0.222 and 0.209 mV, crosstalk 0.184 and 0.184 mV/V, SFDR 74.5 and 74.4 dB and preset 23.7 and 22.1 ns. The slow corner's held noise rose from 129.7 to 135.9 uV, still within the stretch row.
 
 Preset shorter at the fast corner
    With the 8 um sink and the 15 um ramp MIM, the frame bench in the clean-clone CI run gave a preset of 21.8 ns at typical, 26.4 ns at slow, 19.2 ns at fast and 17.2 ns at ff, 85 C and 1.08 V on the extracted pairs, against 23.7, 28.2 and 21.2 ns before (model run of the slot-ahead design). Every corner moved down by 6 to 9 %, and the spread between slow and fast grew from 1.33 to 1.37 times, so no ramp MIM puts both ends within the 21 to 28 ns that the plan gives. The history rows, which a short preset would fail first, read 0.07 mV at fast and 0.11 mV at ff with 1.08 V against 1 mV, and the model_preset row holds at typical. A larger MIM would lengthen the slow corner's preset past 28 ns and take back the time that the 10 MS/s row at the hot slow crossing gained, so the MIM stays at 15 um and the fast end is listed as open.

@@ -21,7 +21,7 @@ xrampp ramp read vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * ramp capacitor
 * 15 um square is 338 fF, four times the ramp of the old 2 um sink, which
-* 8 uA takes to the late inverter's threshold in about 23 ns at typical, so
+* 8 uA takes to the late inverter's threshold in about 22 ns at typical, so
 * the preset fits a 100 ns slot. A MIM follows the line's own MIM load
 * through the wcs and bcs corners, and it is about eighty times the
 * junctions on the ramp.

@@ -14,9 +14,9 @@ xtail tail ibias vss vss sg13_lv_nmos w=96u l=2u ng=12
 xsink out ibias vss vss sg13_lv_nmos w=192u l=2u ng=24
 
 * input pair
-* A wide, short pair keeps a gm/I near 21 at 48 uA, where the first cut's
-* 8 um by 2 um pair fell to 8, and its small gate keeps the read loop's
-* feedback factor above 0.87.
+* A wide, short pair stays near weak inversion (gm/I near 21 at the former
+* 42 uA), where the first cut's 8 um by 2 um pair fell to 8, and its small
+* gate keeps the read loop's feedback factor above 0.87.
 xinn mirror inn tail vss sg13_lv_nmos w=40u l=0.35u ng=8
 xinp first inp tail vss sg13_lv_nmos w=40u l=0.35u ng=8
 
