@@ -55,46 +55,63 @@ frame-plot: rtl layout
 # The frame runs pin vdd and clk_mhz to each corner's own, so that the rows
 # which move them add no second frame at the same crossing. signoff refuses a
 # single mismatch sample, so offset runs once without mismatch. Pass
-# SIM_FLAGS=--schematic to keep the schematic pair where a layout exists.
+# SIM_FLAGS=--schematic to keep the schematic core and pair where a layout
+# exists; the frames then add the core's estimated wiring.
 CROSSINGS_LOW  := slow_hot,slow_hot_bcs,fast_low,fast_low_wcs,slow_bcs
 CROSSINGS_HIGH := fast_cold,fast_wcs
 SIM_FLAGS      ?=
+FRAME_FLAGS    := $(SIM_FLAGS) $(if $(findstring --schematic,$(SIM_FLAGS)),--at core_wires=1)
 
 crossings: rtl layout
 	@status=0; \
 	signoff sim bench/crossings.toml loop transfer droop offset --corner $(CROSSINGS_LOW),$(CROSSINGS_HIGH) \
 		--samples 0 $(SIM_FLAGS) -j $(JOBS) --out build/crossings/cells || status=1; \
 	signoff sim bench/crossings.toml frame --corner $(CROSSINGS_LOW) --at vdd=1.08 --at clk_mhz=2.5 \
-		$(SIM_FLAGS) -j $(JOBS) --out build/crossings/frame_low || status=1; \
+		$(FRAME_FLAGS) -j $(JOBS) --out build/crossings/frame_low || status=1; \
 	signoff sim bench/crossings.toml frame --corner $(CROSSINGS_HIGH) --at vdd=1.32 --at clk_mhz=2.5 \
-		$(SIM_FLAGS) -j $(JOBS) --out build/crossings/frame_high || status=1; \
+		$(FRAME_FLAGS) -j $(JOBS) --out build/crossings/frame_high || status=1; \
 	exit $$status
 
-# Draw the pair in batch Magic and add the EXTBlock that Magic leaves out
-# Magic runs in an emptied folder, so no stale .mag of a block is read back.
+# Draw the core in batch Magic and add the EXTBlock that Magic leaves out
+# Magic writes the core and its LEF, and the pair and the bias strip are
+# copied out of the core's GDS with their subcells. Magic runs in an emptied
+# folder, so no stale .mag of a block is read back.
 LAYOUT_DIR     := build/layout
-LAYOUT_SOURCES := layout/spemux_pair.tcl layout/spemux_ota.tcl layout/spemux_switches.tcl
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+LAYOUT_CELLS   := spemux_pair spemux_bias spemux_core
 MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_LAYERS     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: layout layout-plot
 
-layout: $(LAYOUT_DIR)/spemux_pair.gds
+layout: $(LAYOUT_DIR)/spemux_core.gds
 
-$(LAYOUT_DIR)/spemux_pair.gds: $(LAYOUT_SOURCES) scripts/add_extblock.py
+$(LAYOUT_DIR)/spemux_core.gds: $(LAYOUT_SOURCES) scripts/add_extblock.py
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
-	@echo "magic layout/spemux_pair.tcl, log in $(LAYOUT_DIR)/magic.log"
+	@echo "magic layout/spemux_core.tcl, log in $(LAYOUT_DIR)/magic.log"
 	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-		$(abspath layout/spemux_pair.tcl) < /dev/null > magic.log 2>&1
-	@grep "^spemux_pair:" $(LAYOUT_DIR)/magic.log
-	@test -f $@ || { tail -20 $(LAYOUT_DIR)/magic.log; echo "magic wrote no GDS"; exit 1; }
-	klayout -zz -r scripts/add_extblock.py -rd gds=$@
+		$(abspath layout/spemux_core.tcl) < /dev/null > magic.log 2>&1
+	@grep "^spemux_[a-z]*:" $(LAYOUT_DIR)/magic.log
+	@for file in spemux_core.gds spemux_core.lef; do \
+		test -f $(LAYOUT_DIR)/$$file || { tail -20 $(LAYOUT_DIR)/magic.log; echo "magic wrote no $$file"; exit 1; }; \
+	done
+	@for cell in $(filter-out spemux_core,$(LAYOUT_CELLS)); do \
+		klayout -zz -r scripts/gds_cell.py -rd gds=$(LAYOUT_DIR)/spemux_core.gds -rd cell=$$cell \
+			-rd out=$(LAYOUT_DIR)/$$cell.gds || exit 1; \
+	done
+	@for cell in $(LAYOUT_CELLS); do \
+		klayout -zz -r scripts/add_extblock.py -rd gds=$(LAYOUT_DIR)/$$cell.gds || exit 1; \
+	done
 
-# Picture of the drawn pair for the README
+$(LAYOUT_DIR)/spemux_pair.gds $(LAYOUT_DIR)/spemux_bias.gds $(LAYOUT_DIR)/spemux_core.lef: $(LAYOUT_DIR)/spemux_core.gds
+
+# Pictures of the drawn pair and core for the README
 layout-plot: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=$(LAYOUT_DIR)/spemux_pair.gds \
 		-rd png=doc/spemux_pair.png -rd lyp=$(KIT_LAYERS)
+	klayout -zz -r scripts/layout_png.py -rd gds=$(LAYOUT_DIR)/spemux_core.gds \
+		-rd png=doc/spemux_core.png -rd lyp=$(KIT_LAYERS) -rd size=1000x390
 
 # Run the model bench at the three corners, outside sign-off
 # signoff sim judges every row of the bench at each corner it is given, so

@@ -1,79 +1,77 @@
 Spemux hold droop
 
-.include ip/spemux_pair.sp
-.include ip/spemux_buffer.sp
-.include ip/spemux_delay.sp
-.include ip/spemux_flipdelay.sp
-.include ip/spemux_bias.sp
-.include bench/spemux_line.inc
-.include bench/spemux_cell_bias.inc
+.include ip/spemux_core.sp
 
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * control sources
-* Four identical pairs sample on one edge at 450 ns. At each level, cell 0 of
-* one pair is read in the slot from 750 ns and cell 0 of the other in the slot
-* 1.6 us later, so the two reads differ by hold time alone. Cells 0 and 1 of a
-* drawn pair are not identical in their wiring, so the bench never compares
-* them. Cell 1 of every pair holds and is not read. Each read cell runs at
-* full current from one slot before its read, as the sequencer drives it, and
-* flips through its own flip delay.
+* Two identical cores sample on one edge at 450 ns. Cell 2 holds 0.15 V and
+* cell 4 holds 0.95 V; each is the first cell of its pair, beside the
+* boundary with the pair before. The first core reads cell 2 in the slot from
+* 750 ns and cell 4 in the next, the second core reads them 1.6 us later, so
+* each comparison differs by hold time alone and every cell is read once.
+* Each read cell runs at full current from one slot before its read. Read
+* starts high for 10 ns so that the operating point has no floating node.
 vsample samplesrc vss pwl(0 {vdd} 450n {vdd} 451n 0)
-* Read starts high for 10 ns so that the operating point has no floating node.
-vfirstread firstreadsrc vss pwl(0 {vdd} 10n {vdd} 11n 0 750n 0 751n {vdd} 950n {vdd} 951n 0)
-vfirstboost firstboostsrc vss pwl(0 0 550n 0 551n {vdd} 950n {vdd} 951n 0)
-vlastread lastreadsrc vss pwl(0 {vdd} 10n {vdd} 11n 0 2350n 0 2351n {vdd} 2550n {vdd} 2551n 0)
-vlastboost lastboostsrc vss pwl(0 0 2150n 0 2151n {vdd} 2550n {vdd} 2551n 0)
-rsample samplesrc sampledrv 500
-rfirstread firstreadsrc firstreaddrv 500
-rfirstboost firstboostsrc boost_first 500
-rlastread lastreadsrc lastreaddrv 500
-rlastboost lastboostsrc boost_last 500
+vfirstread2 firstread2src vss pwl(0 {vdd} 10n {vdd} 11n 0 750n 0 751n {vdd} 950n {vdd} 951n 0)
+vfirstread4 firstread4src vss pwl(0 {vdd} 10n {vdd} 11n 0 950n 0 951n {vdd} 1150n {vdd} 1151n 0)
+vfirstboost2 firstboost2src vss pwl(0 0 550n 0 551n {vdd} 950n {vdd} 951n 0)
+vfirstboost4 firstboost4src vss pwl(0 0 750n 0 751n {vdd} 1150n {vdd} 1151n 0)
+vlastread2 lastread2src vss pwl(0 {vdd} 10n {vdd} 11n 0 2350n 0 2351n {vdd} 2550n {vdd} 2551n 0)
+vlastread4 lastread4src vss pwl(0 {vdd} 10n {vdd} 11n 0 2550n 0 2551n {vdd} 2750n {vdd} 2751n 0)
+vlastboost2 lastboost2src vss pwl(0 0 2150n 0 2151n {vdd} 2550n {vdd} 2551n 0)
+vlastboost4 lastboost4src vss pwl(0 0 2350n 0 2351n {vdd} 2750n {vdd} 2751n 0)
 
-* control buffers and track delay
-xbsample sampledrv sample vdd vss spemux_buffer
-xdtrack sample trackdly vdd vss spemux_delay
-xbtrack trackdly track vdd vss spemux_buffer
-xbreadfirst firstreaddrv read_first vdd vss spemux_buffer
-xbreadlast lastreaddrv read_last vdd vss spemux_buffer
-
-* pair on a loaded line, one per input level
-.subckt droop_line level out sample track read boost vdd vss
-vvcm vcmsrc vss 0.7
-rvcm vcmsrc vcm 100
-xbias0 boost read flip0 ibias0 vdd vss spemux_cell_bias
-xbias1 vss vss flip1 ibias1 vdd vss spemux_cell_bias
-rin0 level in0 10k
-rin1 level in1 10k
-xpair in0 in1 vcm out sample track read flip0 vss flip1 ibias0 ibias1 vdd vss spemux_pair
-xline out vcm vdd vss spemux_line_of_pair
-.ends droop_line
-
+* inputs and references
 vlow low vss 0.15
 vhigh high vss 0.95
-xlowfirst low outlowfirst sample track read_first boost_first vdd vss droop_line
-xlowlast low outlowlast sample track read_last boost_last vdd vss droop_line
-xhighfirst high outhighfirst sample track read_first boost_first vdd vss droop_line
-xhighlast high outhighlast sample track read_last boost_last vdd vss droop_line
+vmid mid vss 0.55
+vvcm vcmsrc vss 0.7
 
+* core with its sources, line load and enables
+.subckt droop_core low high mid vcmsrc out samplesrc read2src read4src boost2src boost4src vdd vss
+rvcm vcmsrc vcm 100
+ibias vdd ibias 10u
+rsample samplesrc sample_logic 500
+rread2 read2src read_logic2 500
+rread4 read4src read_logic4 500
+rboost2 boost2src boost_logic2 500
+rboost4 boost4src boost_logic4 500
+rin0 mid in0 10k
+rin1 mid in1 10k
+rin2 low in2 10k
+rin3 mid in3 10k
+rin4 high in4 10k
+rin5 mid in5 10k
+rin6 mid in6 10k
+rin7 mid in7 10k
+xcore in0 in1 in2 in3 in4 in5 in6 in7 vcm ibias out vss vss vss busy first
++ clk_logic hold_logic reset_logic sample_logic vss vss
++ vss vss read_logic2 vss read_logic4 vss vss vss
++ vss vss boost_logic2 vss boost_logic4 vss vss vss vdd vss spemux_core
+xadc out vss cap_cmim w=36.5u l=36.5u
+.ends droop_core
+
+xfirst low high mid vcmsrc outfirst samplesrc firstread2src firstread4src firstboost2src firstboost4src vdd vss droop_core
+xlast low high mid vcmsrc outlast samplesrc lastread2src lastread4src lastboost2src lastboost4src vdd vss droop_core
+
+* A 10 ns cap on the step moved no printed level by more than 0.02 mV and the
+* droop by 0.002 mV against a 2 ns cap at fast, and saved a quarter of the CPU.
 .control
-save outlowfirst outlowlast outhighfirst outhighlast
-tran 0.5n 2560n 0 2n
-linearize v(outlowfirst) v(outlowlast) v(outhighfirst) v(outhighlast)
+save outfirst outlast
+tran 0.5n 2760n 0 10n
+linearize v(outfirst) v(outlast)
 
 * first and last reads at both levels
-let ifirst = 949e-9/0.5e-9
-let iearly = 900e-9/0.5e-9
-let ilast = 2549e-9/0.5e-9
-let ilate = 2500e-9/0.5e-9
-let first_015 = v(outlowfirst)[ifirst]
-let last_015 = v(outlowlast)[ilast]
-let first_095 = v(outhighfirst)[ifirst]
-let last_095 = v(outhighlast)[ilast]
-let settle_015 = abs(v(outlowfirst)[iearly] - first_015) + abs(v(outlowlast)[ilate] - last_015)
-let settle_095 = abs(v(outhighfirst)[iearly] - first_095) + abs(v(outhighlast)[ilate] - last_095)
+let tstep = 0.5e-9
+let first_015 = v(outfirst)[949e-9/tstep]
+let first_095 = v(outfirst)[1149e-9/tstep]
+let last_015 = v(outlast)[2549e-9/tstep]
+let last_095 = v(outlast)[2749e-9/tstep]
+let settle_015 = abs(v(outfirst)[900e-9/tstep] - first_015) + abs(v(outlast)[2500e-9/tstep] - last_015)
+let settle_095 = abs(v(outfirst)[1100e-9/tstep] - first_095) + abs(v(outlast)[2700e-9/tstep] - last_095)
 let settle_mv = 1000*max(settle_015, settle_095)
 let droop_015_mv = 1000*abs(last_015 - first_015)
 let droop_095_mv = 1000*abs(last_095 - first_095)

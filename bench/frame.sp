@@ -2,6 +2,7 @@ Spemux frame
 .include ip/spemux_core.sp
 .include bench/spemux_logic.inc
 .include bench/spemux_fixture.inc
+.include bench/spemux_core_wires.inc
 
 .param clk_mhz=2.5
 .param period={1u/clk_mhz}

@@ -133,6 +133,9 @@ Metal2 risers too close
 Droop through the neighbour's summing net
    On the first drawn pair the droop bench read 0.49 mV at the fast corner against 0.13 mV on the schematic. When S1 and S2 open, their charge drops both plates of a cell holding 0.15 V by about 170 mV, so the signal plate falls to about -0.02 V. S1's NMOS then conducts below threshold and the plates drift back up by about 160 mV over the next 1.7 us, while the held difference barely moves. Each summing net saw 8.2 fF of the other cell's summing net, so the neighbour's drift moved a cell that is read late by about 0.5 mV against one read early. Spacing the capacitor units 4 um apart only cut that coupling to 6.2 fF in a trial extraction, since most of it came from the summing buses. The redrawn row (see the note on coupling between the two summing nets) and the narrower NMOS of S1 remove the path.
 
+pSD missing from the nulling resistor in a second GDS
+   The first assembly of the core wrote the GDS of the pair, the bias strip and the core from one Magic session, and LVS of the core found no rppd. Magic gave the kit's rppd cell its pSD only in the first GDS of the session, and the core's GDS, written third, had none. The core's script now writes only the core's GDS, and `make layout` copies the pair and the bias strip out of it with scripts/gds_cell.py, so every configuration judges the same drawn cells.
+
 Model
 -----
 

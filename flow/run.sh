@@ -57,6 +57,8 @@ for corner in slow fast; do
     fi
     cells=$(sed -n 's/^timing: cells //p' <<< "$output")
     [[ -n $cells ]] || { echo "flow: no cell count in $run_dir/timing_$corner.log" >&2; exit 1; }
+    read -r die_width die_height <<< "$(sed -n 's/^timing: die //p' <<< "$output")"
+    [[ -n $die_height ]] || { echo "flow: no outline in $run_dir/timing_$corner.log" >&2; exit 1; }
     grep '^timing: electrical' <<< "$output" | sed "s/^timing:/flow: $corner,/"
     for name in "${figures[@]}"; do
         value=$(sed -n "s/^timing: $name //p" <<< "$output")
@@ -96,3 +98,5 @@ echo "clear_setup_slack_ns = ${worst[clear_setup]}"
 echo "clear_hold_slack_ns = ${worst[clear_hold]}"
 echo "violations = $(( drc + antenna ))"
 echo "cells = $cells"
+echo "die_width_um = $die_width"
+echo "die_height_um = $die_height"

@@ -227,3 +227,8 @@ foreach inst [[ord::get_db_block] getInsts] {
     incr count
 }
 puts "timing: cells $count"
+
+# Report the routed block's outline in um
+set die [[ord::get_db_block] getDieArea]
+set unit [[ord::get_db_block] getDbUnitsPerMicron]
+puts [format "timing: die %.2f %.2f" [expr {double([$die dx]) / $unit}] [expr {double([$die dy]) / $unit}]]

@@ -58,6 +58,14 @@ xcasdiode cascode cascode vdd vdd sg13_lv_pmos w=4u l=8u
 xref refmid ref vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xrefcas ref cascode refmid vdd sg13_lv_pmos w=4u l=0.5u
 
+* matched-row dummies
+* One finger closes each end of the mirror, cancel and idle rows. Its gate
+* stays on the row's ref bus and both sides go to vdd. Those are shorted
+* source and drain but not a shorted gate, so LVS keeps them, and they are
+* listed here.
+xdummyfull vdd ref vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+xdummyidle vdd ref vdd vdd sg13_lv_pmos w=8u l=8u ng=2
+
 * cell outputs
 xoutput0 ref cascode boost0 out0 vdd vss spemux_bias_output
 xoutput1 ref cascode boost1 out1 vdd vss spemux_bias_output

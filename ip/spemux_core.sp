@@ -70,9 +70,4 @@ xpair1 in2 in3 vcm out sample track read2 flip2 read3 flip3 bias2 bias3 vdd vss 
 xpair2 in4 in5 vcm out sample track read4 flip4 read5 flip5 bias4 bias5 vdd vss spemux_pair
 xpair3 in6 in7 vcm out sample track read6 flip6 read7 flip7 bias6 bias7 vdd vss spemux_pair
 
-* estimated wire loads between the pairs, about 200 um each
-cline out vss 40f
-csample sample vss 30f
-ctrack track vss 30f
-cvcm vcm vss 60f
 .ends spemux_core

@@ -168,23 +168,7 @@ proc spemux_pair_draw {} {
     property FIXED_BBOX [list 0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]]
     units microns
     select clear
+    return [dict create width $width height $height buses $buses \
+        vss [list 0.3 1.7 [expr {$channel - 1.8}] [expr {$channel - 0.2}]] \
+        vdd [list [expr {$ota_height + 0.5}] [expr {$switch_y - 0.5}]]]
 }
-
-# Draw the pair and write its GDS into the working folder
-# Magic's own rule check is printed for the designer. The kit's KLayout deck
-# judges the GDS.
-spemux_pair_draw
-load spemux_pair
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
-puts "spemux_pair: [expr {[llength $errors] / 2}] of Magic's own rules reported"
-foreach {why boxes} $errors {
-    foreach area $boxes {
-        puts "  $why at $area um"
-    }
-}
-gds write spemux_pair.gds
-puts "spemux_pair: wrote spemux_pair.gds"
-quit -noprompt

@@ -17,24 +17,16 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = {"steady": 0, "apart": 1, "swapped": -1}
 
 
-def core_subcircuit():
-    """spemux_core as written, without the includes of its blocks, which signoff's netlist holds."""
-    lines = (ROOT / "ip/spemux_core.sp").read_text().splitlines()
-    kept = [line for line in lines if not line.lower().startswith(".include")]
-    if not any(line.lower().startswith(".subckt spemux_core ") for line in kept):
-        raise RunError("ip/spemux_core.sp holds no subcircuit spemux_core")
-    return "\n".join(kept)
-
-
 def write_deck(folder, name, direction):
     """Deck of one frame of the whole core with the sequencer."""
     logic = (ROOT / "bench/spemux_logic.inc").read_text().replace("$ROOT", str(ROOT))
     deck = f"""Spemux hold feedthrough, {name} run
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
-{core_subcircuit()}
 {logic}
 .include {ROOT}/bench/spemux_fixture.inc
+.include {ROOT}/bench/spemux_core_wires.inc
+.param core_wires={os.environ.get("SIGNOFF_CORE_WIRES", "0")}
 .param direction={direction}
 .include {ROOT}/bench/feedthrough.inc
 

@@ -27,8 +27,9 @@ def settle_time(time, values, begin, end, final, band=1e-3, guard=1e-9):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - begin)
 
 
-def measure(table, vdd, settle_fraction):
-    starts, period = slots.slot_starts(table, vdd)
+def measure(table, vdd, settle_fraction, judged=None):
+    judged = list(range(slots.SLOTS)) if judged is None else judged
+    starts, period = slots.slot_starts(table, vdd, slots=max(judged) + 1)
     time = table["time"]
 
     # Sampling instant is the last fall of sample before readout
@@ -42,20 +43,24 @@ def measure(table, vdd, settle_fraction):
     finals = slots.settled(table, starts)
     result = {"instant": instant, "period": period, "slots": []}
     for slot, (begin, end, final) in enumerate(zip(starts[:-1], starts[1:], finals)):
+        if slot not in judged:
+            continue
         source = slots.value_at(time, table[f"src{slot}"], instant)
         early = slots.value_at(time, table["out"], begin + settle_fraction * (end - begin))
-        result["slots"].append({"source": source, "final": final, "error_mv": 1e3 * (final - source), "settle_mv": 1e3 * abs(early - final),
+        result["slots"].append({"slot": slot, "source": source, "final": final, "error_mv": 1e3 * (final - source), "settle_mv": 1e3 * abs(early - final),
                                 "settle_time": settle_time(time, table["out"], begin, end, final)})
     result["history_mv"] = history(result["slots"])
-    result["presets"] = presets(table, starts, vdd) if "flip0" in table else None
+    result["presets"] = presets(table, starts, vdd, judged) if "flip0" in table else None
     return result
 
 
-def presets(table, starts, vdd):
+def presets(table, starts, vdd, judged):
     """Time from the rise of each slot's read enable to the rise of its flip enable."""
     time, level = table["time"], vdd / 2
     found = []
     for slot, (begin, end) in enumerate(zip(starts[:-1], starts[1:])):
+        if slot not in judged:
+            continue
         reads = slots.crossings(time, table[f"read{slot}"], level, True)
         reads = reads[(reads >= begin) & (reads < end)]
         if len(reads) == 0:
@@ -96,36 +101,48 @@ def main():
     parser.add_argument("--vdd", help="supply in volts (default: SIGNOFF_VDD)")
     parser.add_argument("--settle-fraction", type=float, default=0.75,
                         help="point of the slot where settling is judged (150 ns of a 200 ns slot)")
+    parser.add_argument("--run-file", default="frame.dat", help="name of the wrdata file in signoff's run folder (default: frame.dat)")
+    parser.add_argument("--slots", help="comma-separated slots to judge, for a waveform that ends early (default: all)")
     arguments = parser.parse_args()
     try:
-        data = arguments.data or slots.run_file("frame.dat")
+        data = arguments.data or slots.run_file(arguments.run_file)
         vdd = slots.setting(arguments.vdd, "SIGNOFF_VDD", "supply")
         if not 0 < arguments.settle_fraction < 1:
             raise slots.MeasureError("the settling point must lie inside the slot")
+        judged = None
+        if arguments.slots:
+            try:
+                judged = sorted({int(text) for text in arguments.slots.split(",")})
+            except ValueError:
+                raise slots.MeasureError(f"slots {arguments.slots!r} are not whole numbers") from None
+            if judged[0] < 0 or judged[-1] >= slots.SLOTS:
+                raise slots.MeasureError(f"slots run from 0 to {slots.SLOTS - 1}")
         columns = ["out", "clk", "first", "sample", *(f"src{slot}" for slot in range(slots.SLOTS))]
         table = slots.read_table(data, columns + enables(data))
         print(f"settling: {len(table['time'])} points from {data}")
-        result = measure(table, vdd, arguments.settle_fraction)
+        result = measure(table, vdd, arguments.settle_fraction, judged)
     except slots.MeasureError as error:
         slots.fail("settling", error)
 
     print(f"settling: sampled at {result['instant'] * 1e6:.4f} us, clock period {result['period'] * 1e9:.1f} ns")
-    for slot, values in enumerate(result["slots"]):
+    for values in result["slots"]:
+        slot = values["slot"]
         print(f"slot{slot}_v = {values['final']:.6f}")
         print(f"slot{slot}_error_mv = {values['error_mv']:.4f}")
         print(f"slot{slot}_settle_mv = {values['settle_mv']:.4f}")
         print(f"slot{slot}_settle_time_ns = {values['settle_time'] * 1e9:.3f}")
     errors = [abs(values["error_mv"]) for values in result["slots"]]
     settles = [values["settle_mv"] for values in result["slots"]]
-    print(f"worst_error_slot = {errors.index(max(errors))}")
-    print(f"worst_settle_slot = {settles.index(max(settles))}")
+    numbers = [values["slot"] for values in result["slots"]]
+    print(f"worst_error_slot = {numbers[errors.index(max(errors))]}")
+    print(f"worst_settle_slot = {numbers[settles.index(max(settles))]}")
     print(f"max_error_mv = {max(errors):.4f}")
     print(f"settle_error_mv = {max(settles):.4f}")
     print(f"settle_time_ns = {max(values['settle_time'] for values in result['slots']) * 1e9:.3f}")
     if result["presets"] is None:
         print("settling: no read and flip enables in the file, so preset_ns is not measured")
     else:
-        for slot, preset in enumerate(result["presets"]):
+        for slot, preset in zip(numbers, result["presets"]):
             print(f"slot{slot}_preset_ns = {preset * 1e9:.3f}")
         print(f"preset_ns = {max(result['presets']) * 1e9:.3f}")
         print(f"preset_min_ns = {min(result['presets']) * 1e9:.3f}")

@@ -140,3 +140,29 @@ def test_settle_time_takes_the_latest_slot(tmp_path, script, late, early):
     assert found[f"slot{late}_settle_time_ns"] == pytest.approx(120 + 60 * (1 - 1 / 4.0), abs=0.02)
     assert found[f"slot{early}_settle_time_ns"] == pytest.approx(120 + 60 * (1 - 1 / 2.0), abs=0.02)
     assert found["settle_time_ns"] == pytest.approx(165.0, abs=0.02)
+
+
+def test_chosen_slots_of_a_short_waveform(tmp_path, script):
+    spec = frames.case("frame_worst_last.json")
+    table = frames.frame(spec)
+
+    # Cut the waveform 20 ns after slot 2 ends, as the core bench stops
+    period = 1e-6 / spec["clk_mhz"]
+    end = (spec["sample_at_ns"] * 1e-9 + spec["periods_to_slot0"] * period + 1.5 * period + 20e-9)
+    kept = table["time"] <= end
+    data = frames.write(tmp_path / "core.dat", {name: values[kept] for name, values in table.items()})
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"], "--slots", "1,2")
+    assert code == 0, errors
+    assert found["max_error_mv"] == pytest.approx(3.0, abs=0.02)
+    assert found["settle_error_mv"] == pytest.approx(0.4, abs=0.02)
+    assert found["worst_error_slot"] == 2
+    assert found["worst_settle_slot"] == 1
+    assert "slot0_error_mv" not in found and "slot3_error_mv" not in found
+
+
+@pytest.mark.parametrize("slots", ["8", "1,x"])
+def test_wrong_slots_refused(tmp_path, script, slots):
+    spec = frames.case("frame_nominal.json")
+    data = frames.write(tmp_path / "frame.dat", frames.frame(spec))
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"], "--slots", slots)
+    assert code == 2 and not found, errors
