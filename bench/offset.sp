@@ -49,6 +49,11 @@ xwires in xcell.sum xcell.sig xcell.inn xcell.aout out sample track read flip vs
 * idle cells, line wiring and the ADC
 xline out vcm vdd vss spemux_line_of_cell
 
+* Some mismatch samples stopped at the flip on a time step too small at VCM.
+* 10 aF on every node lets them run, and it moved no other sample's offset
+* by more than 0.021 mV.
+.option cshunt=1e-17
+
 .control
 save out
 tran 0.5n 760n 0 2n

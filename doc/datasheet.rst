@@ -129,7 +129,7 @@ Timing
 Electrical characteristics
 --------------------------
 
-The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The source column says what produced each figure. "CI" is the clean-clone run of `make check` whose values the README lists. "Model run" is `make model-run`, which runs the model bench at the three corners on the extracted pair. "Extracted" means the four pairs are the netlist extracted from the drawn pair, "schematic" means one cell with estimated wiring, and "model" means the real-number model. Every figure is at 2.5 MHz unless the row says 10 MS/s.
+The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The source column says what produced each figure. "CI" is the clean-clone run of `make check` whose values the README lists. "Model run" is `make model-run`, which runs the model bench at the three corners on the extracted pair. "Extracted" means the netlist that signoff extracts from the drawn layout: the whole core for the frame, feedthrough and droop benches, the pair for the model bench. "Schematic" means one cell with estimated wiring, and "model" means the real-number model. Every figure is at 2.5 MHz unless the row says 10 MS/s.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +268,7 @@ The SFDR comes from the model's long record: 4096 frames at the minimum HOLD spa
 Crosstalk within a pair
 -----------------------
 
-The two summing nets of a drawn pair are kept apart by the layout: each cell's summing bus runs on its own side of the capacitor row, the top plates are contacted by narrow strips far from the other cell's, and a grounded strip runs along each tile edge. The extraction finds no capacitance between the two summing nets (Magic's extraction counts none beyond 8 um, and narrower trial gaps put it near 0.2 fF) and 0.08 and 0.11 fF from each summing net to its partner's signal plate. The model bench fits 0.056 mV per volt of the partner's level into the cell read first and 0.184 mV per volt into the cell read second at typical, so a full-scale tone on one channel appears on its partner about 74 dB down or lower. The model run at the fast corner fits 0.240 mV per volt into the cell read second and gives 72.7 dB, which the typical-only own rows do not judge. Coupling between neighbouring pairs is not in these figures, because each pair is extracted alone. A trial extraction of two tiles side by side gave 0.22 fF between the summing nets across the tile boundary.
+The two summing nets of a drawn pair are kept apart by the layout: each cell's summing bus runs on its own side of the capacitor row, the top plates are contacted by narrow strips far from the other cell's, and a grounded strip runs along each tile edge. The extraction finds no capacitance between the two summing nets (Magic's extraction counts none beyond 8 um, and narrower trial gaps put it near 0.2 fF) and 0.08 and 0.11 fF from each summing net to its partner's signal plate. The model bench fits 0.056 mV per volt of the partner's level into the cell read first and 0.184 mV per volt into the cell read second at typical, so a full-scale tone on one channel appears on its partner about 74 dB down or lower. The model run at the fast corner fits 0.240 mV per volt into the cell read second and gives 72.7 dB, which the typical-only own rows do not judge. The model bench holds one extracted pair, so these figures leave out the neighbouring pairs. The extraction of the whole core puts 0.22 fF between the summing nets across each tile boundary (cell 1 and cell 2, 3 and 4, 5 and 6), and the frame, feedthrough and droop benches simulate the whole extracted core, so that coupling is in their figures.
 
 Curves
 ------
@@ -285,9 +285,57 @@ Curves
 
    Spectrum of IN0 in the model's long record at typical. The largest spur is IN0's own third harmonic, 85.6 dB down, from the level dependence of the pedestal. On IN1, the cell read second, the largest spur is IN0's tone, 74.4 dB down. Plotted by `make datasheet-plots` from the model run.
 
+
+Layout and integration
+----------------------
+
+The analog core is delivered as the drawn block spemux_core, 538.6 um by 198.3 um (0.107 mm²), with its GDS and an abstract LEF (build/layout/spemux_core.gds and .lef, from `make layout`). The analog pins (IN0 to IN7, VCM, IBIAS and OUT on Metal3, VDD and VSS on Metal4 straps) are on its west edge, and every logic pin is on Metal2 on its south edge: the read and boost enables under each cell's column, and the pin and sample buffers' pins at the east end. The routed sequencer, 98.75 um square from the stock flow at 20 % utilisation (66 cells), goes below the core's south edge, under its east half. Its sixteen read and boost outputs fan out along that edge to the columns, and its pin and sample nets meet the buffers at the east end, so no digital route crosses the analog rows. Route CLK, HOLD, RESET, BUSY and FIRST from their pads to the same east end.
+
+.. figure:: spemux_core.png
+
+   The drawn core. From the south edge: the eight control columns and the shared logic, the bias strip, the input channel and the four pair tiles. Written by `make layout-plot` from the GDS that `make layout` draws.
+
 .. figure:: spemux_pair.png
 
-   The drawn pair, 120 um by 135.4 um, which repeats four times along the line. Written by `make layout-plot` from the GDS that `make layout` draws.
+   The drawn pair, 120 um by 135.4 um, which repeats four times along the line.
+
+These figures come from the core's own configuration (signoff/spemux_core.toml) in the CI run, on the extracted core or the extracted bias strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - source
+   * - settling 150 ns into the slots that read IN1 then IN2, 0.8 V apart, across a pair boundary (limit 1 mV)
+     - CORE_TT
+     - CORE_SLOW
+     - CORE_FAST
+     - CI, core, extracted core
+   * - summing-net coupling across a tile boundary, and inside a pair (own rows, 1 fF)
+     - 0.22 and 0 fF
+     -
+     -
+     - CI, wiring, extracted core
+   * - wiring capacitance of OUT, VCM, sample and track
+     - 133, 214, 125 and 104 fF
+     -
+     -
+     - CI, wiring, extracted core
+   * - full current of a cell, mean of eight (idle current)
+     - 16.11 uA (0.676 uA)
+     - 15.58 uA (0.661 uA)
+     - 16.48 uA (0.689 uA)
+     - CI, bias, extracted bias strip
+   * - spread of the eight full currents, in percent of their mean (own row, 1 %)
+     - 0.085 %
+     - 0.072 %
+     - 0.100 %
+     - CI, bias, extracted bias strip
+
+The spread of the cell currents is what the extracted strip gives with identical devices. It comes from the settling of each output's boost step in its 400 ns window, not from mismatch, which the extraction does not hold. The interleaved mirror row gives every output the reference's centroid, so a linear gradient across the strip moves every full current alike. The idle fingers stand one to an output in a row of their own, so a gradient does reach the idle currents, which only hold the followers at VCM.
 
 Real-number model
 -----------------

@@ -79,6 +79,9 @@ Noise readout
 Small figures
    signoff's unit guard reads a figure far below its limit as a missing prefix. The frame, transfer and droop benches name such figures in as_printed, after their units were checked.
 
+Offset samples stopped at the flip
+   After the bias block gained its dummy fingers, every mismatch draw of the offset bench changed, and sample 14 at slow stopped with a time step too small at VCM at 576 ns, where the cell flips. A 1 ns cap on the step let that sample run, but sample 22 then stopped at the same point. `.option cshunt=1e-17`, 10 aF on every node, lets all 40 samples run, and it moved the other samples' offsets by 0.021 mV at most.
+
 Logic
 -----
 
@@ -135,6 +138,9 @@ Droop through the neighbour's summing net
 
 pSD missing from the nulling resistor in a second GDS
    The first assembly of the core wrote the GDS of the pair, the bias strip and the core from one Magic session, and LVS of the core found no rppd. Magic gave the kit's rppd cell its pSD only in the first GDS of the session, and the core's GDS, written third, had none. The core's script now writes only the core's GDS, and `make layout` copies the pair and the bias strip out of it with scripts/gds_cell.py, so every configuration judges the same drawn cells.
+
+Input wiring that grew along the row
+   The first assembly of the core ran each input on its own Metal3 track from the west edge to its cell, so the tracks ran 65 to 440 um and lay side by side. The extraction gave the inputs 22 to 74 fF, up to 51 fF of it to neighbouring inputs that move the other way in the frame bench. The frame at typical (clean-clone CI run) read slot errors that grew along the row, 4.69 to 5.00 mV for the cells at 0.15 V, and the history row rose from 0.046 to 0.304 mV. Every track now runs the whole row between two vss shields, so each input carries the same 163 fF and 0.6 fF to the other inputs, whichever cell it feeds. The common tracking lag grows by about 1.6 ns with the 10 kOhm source.
 
 Model
 -----

@@ -150,7 +150,7 @@ Review of the first cut
 Review of the drawn pair, the model and the flow
 ------------------------------------------------
 
-The landed design was run again in a clean clone, read as netlists, layout and fitted model figures, and the new parts of the plan (slot-ahead bias and the whole drawn core) were then read by one more reviewer. R30 belongs to the whole-core step, which is not built yet.
+The landed design was run again in a clean clone, read as netlists, layout and fitted model figures, and the new parts of the plan (slot-ahead bias and the whole drawn core) were then read by one more reviewer. R29 and R30 were closed with the whole drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -199,13 +199,13 @@ The landed design was run again in a clean clone, read as netlists, layout and f
    * - R29
      - The feedthrough deck took 18 to 20 minutes, the longest run of CI, and the core's extraction and the 10 MS/s rows add more.
      - medium
-     - The feedthrough bench runs its three frames as three decks side by side. The core's part belongs to the whole-core step.
-     - CI wall time in the CPU-time notes.
+     - The feedthrough bench runs its three frames as three decks side by side. The drawn core's frames were timed before the placement was committed, and the droop deck's step cap was raised to 10 ns after a comparison with 2 ns.
+     - CI wall and CPU time in doc/cpu_time.rst.
    * - R30
      - The droop bench holds pairs, so giving the core a layout would leave the coupling between pairs out of the droop row.
      - medium
-     - Two extracted cores with their enables driven directly, reading the same boundary cell once each. This is part of the whole-core step and is not built yet.
-     - droop bench on two extracted cores (not built yet).
+     - Two extracted cores with their read and boost enables driven directly. Cell 2 (holding 0.15 V) and cell 4 (0.95 V), each the first cell of its pair beside the boundary with the pair before, are read in the first slots of one core and 1.6 us later in the other, so every cell is read once.
+     - droop bench on two extracted cores at fast (rows droop and droop_half).
    * - R31
      - At 10 MS/s cell 0, with no earlier slot, would start its bias at its own slot, and the pair's transconductance rises less than the current.
      - low

@@ -106,14 +106,29 @@ proc logic_outline {width height} {
     units {*}$saved_units
 }
 
-proc spemux_buffer_draw {} {
-    # Return the cell if this session has drawn it already
-    # The composites ask for the same leaves, and a second draw would place
-    # every device twice.
+# Return from the calling draw procedure with its cell, if this session has
+# drawn it already
+# The composites ask for the same leaves, and a second draw would place every
+# device twice.
+proc logic_drawn {name} {
     global logic_cells
-    if {[info exists logic_cells(spemux_buffer)]} {
-        return $logic_cells(spemux_buffer)
+    if {[info exists logic_cells($name)]} {
+        return -level 2 $logic_cells($name)
     }
+}
+
+# Close a drawn cell and keep its outline and pins for the session
+proc logic_finish {name width height pins saved_units} {
+    global logic_cells
+    logic_outline $width $height
+    units {*}$saved_units
+    select clear
+    set logic_cells($name) [list width $width height $height pins $pins]
+    return $logic_cells($name)
+}
+
+proc spemux_buffer_draw {} {
+    logic_drawn spemux_buffer
 
     load spemux_buffer -silent
     set saved_units [units]
@@ -163,9 +178,5 @@ proc spemux_buffer_draw {} {
     ota_pin out 2 {*}[dict get $pins out]
     set pins [dict merge $pins [logic_rails $width 3 4]]
 
-    logic_outline $width $height
-    units {*}$saved_units
-    select clear
-    set logic_cells(spemux_buffer) [list width $width height $height pins $pins]
-    return $logic_cells(spemux_buffer)
+    return [logic_finish spemux_buffer $width $height $pins $saved_units]
 }

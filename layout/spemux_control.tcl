@@ -65,11 +65,7 @@ proc logic_label {shapes order} {
 }
 
 proc spemux_column_draw {} {
-    # Return the cell if this session has drawn it already
-    global logic_cells
-    if {[info exists logic_cells(spemux_column)]} {
-        return $logic_cells(spemux_column)
-    }
+    logic_drawn spemux_column
 
     set buffer [spemux_buffer_draw]
     set flipdelay [spemux_flipdelay_draw]
@@ -145,19 +141,11 @@ proc spemux_column_draw {} {
     logic_label $shapes {read_logic boost_logic read boost flip bias}
     set shapes [dict merge $shapes [logic_turned_rails $width 7 8]]
 
-    logic_outline $width $height
-    units {*}$saved_units
-    select clear
-    set logic_cells(spemux_column) [list width $width height $height pins $shapes]
-    return $logic_cells(spemux_column)
+    return [logic_finish spemux_column $width $height $shapes $saved_units]
 }
 
 proc spemux_control_draw {} {
-    # Return the cell if this session has drawn it already
-    global logic_cells
-    if {[info exists logic_cells(spemux_control)]} {
-        return $logic_cells(spemux_control)
-    }
+    logic_drawn spemux_control
 
     set buffer [spemux_buffer_draw]
     set delay [spemux_delay_draw]
@@ -237,9 +225,5 @@ proc spemux_control_draw {} {
     set shapes [dict merge $shapes \
         [logic_turned_rails $width [expr {$count + 1}] [expr {$count + 2}]]]
 
-    logic_outline $width $height
-    units {*}$saved_units
-    select clear
-    set logic_cells(spemux_control) [list width $width height $height pins $shapes]
-    return $logic_cells(spemux_control)
+    return [logic_finish spemux_control $width $height $shapes $saved_units]
 }

@@ -66,7 +66,7 @@ proc spemux_core_draw {} {
     set bias_y [expr {$column_top + 3.0}]
     set bias_top [expr {$bias_y + [dict get $bias height]}]
     set input_y [expr {$bias_top + 2.5}]
-    set pair_y [expr {$input_y + 10.0}]
+    set pair_y [expr {$input_y + 12.0}]
     set pair_top [expr {$pair_y + [dict get $pair height]}]
     set control_x [expr {$row_end + 2.0}]
     set control_end [expr {$control_x + [dict get $control width]}]
@@ -104,13 +104,20 @@ proc spemux_core_draw {} {
     }
 
     # Run each input along the channel from the west edge and up to its cell
-    # Inputs take one Metal3 track each, cell 0 lowest, so a riser crosses only
-    # the tracks of cells further east.
+    # Every track runs the whole row between two vss shields, so each input
+    # carries the same wiring whichever cell it feeds. Inputs take one Metal3
+    # track each, cell 0 lowest, and a riser crosses only the tracks above it.
     set inputs {}
+    set pitch 1.3
+    for {set track 0} {$track <= 8} {incr track} {
+        set y [expr {$input_y + 0.5 + $pitch * $track}]
+        ota_rect m3 2.0 [expr {$y - 0.15}] $row_end [expr {$y + 0.15}]
+        ota_stack 3.0 $y 3 4
+    }
     for {set cell 0} {$cell < 8} {incr cell} {
-        set y [expr {$input_y + 0.5 + $cell}]
+        set y [expr {$input_y + 0.5 + $pitch * ($cell + 0.5)}]
         set x [core_x $cell 53.5]
-        ota_rect m3 0 [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+        ota_rect m3 0 [expr {$y - 0.2}] $row_end [expr {$y + 0.2}]
         ota_stack $x $y 3 4
         core_riser m4 $x [expr {$y - 0.3}] [expr {$pair_y + 0.5}] 0.6
         dict set inputs in$cell [list m3 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]]

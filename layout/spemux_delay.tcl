@@ -4,11 +4,7 @@ set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir spemux_buffer.tcl]
 
 proc spemux_delay_draw {} {
-    # Return the cell if this session has drawn it already
-    global logic_cells
-    if {[info exists logic_cells(spemux_delay)]} {
-        return $logic_cells(spemux_delay)
-    }
+    logic_drawn spemux_delay
 
     ota_miller spemux_delay_ramp 4.0
 
@@ -127,9 +123,5 @@ proc spemux_delay_draw {} {
     ota_pin out 2 {*}[dict get $pins out]
     set pins [dict merge $pins [logic_rails $width 3 4]]
 
-    logic_outline $width $height
-    units {*}$saved_units
-    select clear
-    set logic_cells(spemux_delay) [list width $width height $height pins $pins]
-    return $logic_cells(spemux_delay)
+    return [logic_finish spemux_delay $width $height $pins $saved_units]
 }

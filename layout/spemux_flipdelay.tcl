@@ -4,11 +4,7 @@ set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir spemux_buffer.tcl]
 
 proc spemux_flipdelay_draw {} {
-    # Return the cell if this session has drawn it already
-    global logic_cells
-    if {[info exists logic_cells(spemux_flipdelay)]} {
-        return $logic_cells(spemux_flipdelay)
-    }
+    logic_drawn spemux_flipdelay
 
     ota_miller spemux_flipdelay_ramp 15.0
 
@@ -150,9 +146,5 @@ proc spemux_flipdelay_draw {} {
     }
     set pins [dict merge $pins [logic_rails $width 4 5]]
 
-    logic_outline $width $height
-    units {*}$saved_units
-    select clear
-    set logic_cells(spemux_flipdelay) [list width $width height $height pins $pins]
-    return $logic_cells(spemux_flipdelay)
+    return [logic_finish spemux_flipdelay $width $height $pins $saved_units]
 }

@@ -54,20 +54,36 @@ The picture is written by `make frame-plot`, which runs the frame bench at typic
 
 ## Layout
 
-The drawn core is spemux_pair, two adjacent cells in a tile of 120 um by 135.4 um that repeats four times along the line. `make layout` draws it with layout/spemux_pair.tcl in batch Magic from the kit's device generators and adds the EXTBlock that Magic leaves out over the nulling resistors. The GDS is built in build/layout and never committed.
+The drawn block is spemux_core, the whole analog core, 538.6 um wide and 198.3 um high (0.107 mm²). `make layout` draws it with layout/spemux_core.tcl in batch Magic from the kit's device generators, joined by straight wires and vias, writes build/layout/spemux_core.gds and its abstract view build/layout/spemux_core.lef (Magic's `lef write -hide -toplayer`), copies the pair and the bias strip out of the core's GDS as GDS files of their own, and adds the EXTBlock that Magic leaves out over the nulling resistors. GDS and LEF are never committed.
 
-![The drawn pair](doc/spemux_pair.png)
+![The drawn core](doc/spemux_core.png)
 
-From the bottom, the tile holds the two amplifiers as mirror images, the two switch blocks, a routing channel and the row of hold capacitors. Each hold capacitor is four unit MIMs of 12.86 um, and the eight units of the pair stand in one common-centroid row in the order A B B A B A A B. The summing node is the top plate of each unit, so the signal plate shields it from the substrate. Each top plate is contacted by a 2 um strip down its middle, each cell's summing bus runs on its own side of the row, and a Metal2 strip tied to vss runs along each tile edge, so the two summing nets of a pair stay more than 8 um apart. Each amplifier's bias mirror is two rows of 8 um by 2 um fingers, each row sink, tail, diode, tail, sink about one centre, so the 2:12:24 ratio of diode, tail and sink is set by whole fingers. Its input pair is placed dummy, A B B A A B B A, dummy, its load and output stage are drawn in fingers of 9.3 and 10 um, and its 3.3 pF Miller capacitor takes the lower outer corner of the tile. Every switch is one finger. The extracted pair holds 298 transistors, because every drawn finger becomes a device of the netlist that the benches simulate. The vcm, out, sample and track buses cross the whole tile on Metal3, and IN, read and flip of each cell rise from the bottom edge on Metal4 at the far side of the switch block from the summing stub.
+From the south edge, which faces the sequencer, the core holds these rows:
+
+| row | size | contents |
+|---|---|---|
+| control columns | 8 × 60 um by 17.4 um | one under each cell: its read buffer, boost buffer and flip delay (a 15 um MIM ramp); cell 1 of each pair takes the mirror image |
+| shared logic | 36.6 um by 17.4 um, east of the columns | the buffers of CLK, HOLD, RESET, BUSY and FIRST, the sample buffer, the track delay and the track buffer |
+| bias strip | 480 um by 30 um | the mirror of spemux_bias, described below |
+| input channel | 10 um | IN0 to IN7 on Metal3 tracks from the west edge, each rising on Metal4 to its cell |
+| pair tiles | 4 × 120 um by 135.4 um | the drawn pair, described below |
+
+The bias strip's mirror is one row of 50 fingers of 4 um by 2 um between a dummy at each end. Each output's six full-current fingers and the reference's two are interleaved so that every output has the reference's centroid. The cancel fingers (two an output) stand in a row of their own, in the order 0 to 7 then 7 to 0 between dummies, and the eight idle fingers (4 um by 8 um) in a third row. Each output's boost switch, cascode and inverter sit within 6 um of its output riser, which runs straight up to its cell and down to its flip delay on Metal2. Read and flip of each cell rise from its column on Metal4 through the bias strip, which holds no Metal4, and the line, VCM, sample and track run the length of the row on the buses of the pair tiles. Metal4 straps at both ends join every row's VDD and VSS rails.
 
 | port | layer | edge |
 |---|---|---|
-| in0, in1, read0, flip0, read1, flip1 | Metal4 | bottom |
-| ibias0, ibias1 | Metal2 | bottom |
-| vcm, out, sample, track | Metal3 | left and right, full width |
-| vdd, vss | Metal1 | left and right, full width |
+| in0 to in7, vcm, ibias, out | Metal3 | west |
+| vdd, vss | Metal4 straps | west (and east, unlabelled) |
+| clk, hold, reset, busy, first, clk_logic, hold_logic, reset_logic, sample_logic, busy_logic, first_logic | Metal2 | south, at the shared logic |
+| read_logic0 to read_logic7, boost_logic0 to boost_logic7 | Metal2 | south, at each cell's column |
 
-signoff/spemux_pair.toml checks the drawn pair alone: DRC in the kit's KLayout deck, LVS against ip/spemux_pair.sp (132 devices and 14 ports), extraction of its wiring capacitance, and the pair bench, which reads the two cells holding levels 0.8 V apart on a loaded line. Two copies placed side by side at a 120 um pitch passed the kit's DRC in a trial run outside CI, with 0.22 fF between the summing nets across the tile boundary. The extraction of the pair finds no capacitance between either input and its summing net, none between the two summing nets (Magic counts no coupling beyond 8 um, and trial rows with narrower gaps put it near 0.2 fF), and 0.08 and 0.11 fF from each summing net to its partner's signal plate.
+The extracted core holds 1508 transistors, 49 MIMs, 8 nulling resistors and 3484 wiring capacitors, because every drawn finger becomes a device of the netlist that the benches simulate.
+
+The pair tile holds two adjacent cells, 120 um by 135.4 um. From the bottom, it holds the two amplifiers as mirror images, the two switch blocks, a routing channel and the row of hold capacitors. Each hold capacitor is four unit MIMs of 12.86 um, and the eight units of the pair stand in one common-centroid row in the order A B B A B A A B. The summing node is the top plate of each unit, so the signal plate shields it from the substrate. Each top plate is contacted by a 2 um strip down its middle, each cell's summing bus runs on its own side of the row, and a Metal2 strip tied to vss runs along each tile edge, so the two summing nets of a pair stay more than 8 um apart. Each amplifier's bias mirror is two rows of 8 um by 2 um fingers, each row sink, tail, diode, tail, sink about one centre, so the 2:12:24 ratio of diode, tail and sink is set by whole fingers. Its input pair is placed dummy, A B B A A B B A, dummy, its load and output stage are drawn in fingers of 9.3 and 10 um, and its 3.3 pF Miller capacitor takes the lower outer corner of the tile. Every switch is one finger. The extracted pair holds 298 transistors.
+
+![The drawn pair](doc/spemux_pair.png)
+
+signoff/spemux_core.toml checks the core: DRC in the kit's KLayout deck, LVS against ip/spemux_core.sp, extraction, the LEF, the row core_settling and the own rows below, and the planted fault read_logic_swapped_pins, which LVS must catch. signoff/spemux_pair.toml checks the drawn pair alone the same way, with its row pair_settling and its planted fault. From the extraction of the core, 0.22 fF joins the summing nets of neighbouring pairs at each of the three tile boundaries and none joins the two summing nets of a pair (wiring bench). The line carries 133 fF of wiring, VCM 214 fF, sample 125 fF and track 104 fF.
 
 ## Pins
 
@@ -94,13 +110,13 @@ OUT is valid only during slots. Between frames no cell drives the line, so it fl
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench now, and the pending list holds the parts of the whole drawn core that are not built yet (its layout, its configuration with the locked row core_settling, the droop bench on two cores and the core's layout fault), and the preset's span over the corners, which the redraw in wider fingers left outside the 21 to 28 ns that the plan gives. In the last clean-clone run of `make check`, signoff/spemux.toml (the core with its drawn pairs) and signoff/spemux_pair.toml (the drawn pair) both ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all five planted faults caught and 56 script tests passed. The run took 14.5 minutes on 8 cores and 91.2 CPU-minutes, within the 120 CPU-minutes that keep CI within an hour on 2 cores (see doc/cpu_time.rst).
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench, and the pending list holds one aim, the preset's span over the corners, which the redraw in wider fingers left outside the 21 to 28 ns that the plan gives. In the last clean-clone run of `make check`, signoff/spemux.toml (the specification on the extracted core), signoff/spemux_core.toml (the drawn core) and signoff/spemux_pair.toml (the drawn pair) all ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all six planted faults caught and 64 script tests passed. The run took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes, within the 120 CPU-minutes that keep CI within an hour on 2 cores (see doc/cpu_time.rst).
 
 These commands build and check everything:
 
 ```
-make layout       # draw the pair in batch Magic, build/layout/spemux_pair.gds
-make layout-plot  # doc/spemux_pair.png from that GDS
+make layout       # draw the core in batch Magic: build/layout/spemux_core.gds and .lef
+make layout-plot  # doc/spemux_core.png and doc/spemux_pair.png from that GDS
 make frame-plot   # one frame at typical, and doc/frame_tt.png
 make crossings    # the shortest benches at the crossings of the ranges, outside CI
 make logic        # the sequencer test and the sequencer bench around the model
@@ -118,12 +134,12 @@ make check        # signoff run on every configuration in signoff/, then the scr
 | folder | contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, from spemux_core down |
-| layout/ | the Magic script that draws spemux_pair, and its two block files |
+| layout/ | the Magic script that draws spemux_core, and its block files: the pair and its amplifier and switches, the bias strip, the control columns and shared logic, and their leaf blocks |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model, its typical fit, and the record and replay benches that run it |
 | flow/ | the OpenROAD flow script, configuration and constraints of the sequencer |
 | bench/ | ngspice decks, one a bench, and their shared fixtures |
-| scripts/ | the measurement scripts that the frame and feedthrough benches run, the feedthrough and model benches, which run their decks side by side, the spectrum script, the logic bench script, and the GDS post-processing and picture scripts |
-| signoff/ | the locked limits, the configurations of the core and of the drawn pair, and the pending list |
+| scripts/ | the measurement scripts that the frame, core and feedthrough benches run, the feedthrough and model benches, which run their decks side by side, the core's wiring figures, the spectrum script, the logic bench script, and the GDS post-processing and picture scripts |
+| signoff/ | the locked limits, the configurations of the specification, of the drawn core and of the drawn pair, and the pending list |
 | tests/ | tests of the scripts and the sequencer, with their cases, and the planted faults |
 | doc/ | the datasheet, design review, design notes, crossings, CPU times and pictures |
