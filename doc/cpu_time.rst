@@ -6,12 +6,12 @@ A CI run must finish within two hours on a machine of two cores, so the whole of
 Total
 -----
 
-The clean-clone run of `.ci/run` on the redrawn design (a fresh clone with an empty HOME and a copy of shared/ beside it, on 8 cores, commit 83d33bc) took 91.2 CPU-minutes (5435 s user and 36 s system) and 14.5 minutes of wall time. Both configurations ended in SIGNOFF PASS. A second clean-clone run, after only documents, the pending list and one reason text had changed, gave the same values.csv for both configurations in 89.7 CPU-minutes and 14.3 minutes. The run before the redraw, measured the same way, took 186 CPU-minutes and 30 to 45 minutes on 8 cores. A machine pinned to two cores was not tried on the redrawn design. At 91 CPU-minutes it should end within about 50 minutes, and no bench runs more than five simulations side by side, so none comes near its time-out.
+The clean-clone run of `.ci/run` on the drawn core (a fresh clone with an empty HOME and a copy of shared/ beside it, on 8 cores, commit 2e09376) took 106.4 CPU-minutes (6339 s user and 44 s system) and 18.1 minutes of wall time. All three configurations ended in SIGNOFF PASS. The run before the core was drawn, on the redrawn pair, took 91.2 CPU-minutes and 14.5 minutes. The drawn core added its own configuration (about 9 CPU-minutes), a droop bench on two whole cores in place of four pairs (2 CPU-minutes more), and its wiring, which the frames and feedthrough decks simulate. A machine pinned to two cores was not tried. At 106 CPU-minutes it should end within about an hour, and no bench runs more than five simulations side by side, so none comes near its time-out.
 
 Runs
 ----
 
-Each figure below is the CPU time of one run of the redrawn design, taken with `/usr/bin/time -v` around `signoff sim` of that bench at the corner named, or around ngspice alone on the deck that `signoff sim` wrote. They ran while other runs shared the 8 cores, so they may read a little above an idle machine's. The lines follow the Simulation cost table of the architecture.
+Each figure below is the CPU time (user plus system) of one run of the drawn core, taken with `/usr/bin/time` around ngspice alone on the deck that the clean-clone run wrote, six such runs side by side on the otherwise idle 8 cores. The model and offset lines are the user time of `make model-run` and of `signoff sim signoff/spemux.toml offset --corner slow`, divided by their runs. The lines follow the Simulation cost table of the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -20,34 +20,34 @@ Each figure below is the CPU time of one run of the redrawn design, taken with `
      - count in CI
      - CPU of one run
      - CPU-minutes in CI
-   * - frame, whole core, 4.0 us at 2.5 MHz (tt, slow, fast, fast at 1.08 V, slow at 85 C)
+   * - frame, extracted core, 4.0 us at 2.5 MHz (tt, slow, fast, fast at 1.08 V, slow at 85 C)
      - 5
-     - 225 s at tt, ngspice alone
-     - 19
-   * - frame, whole core, 2.5 us at 5 MHz (tt, slow, fast, slow at 85 C)
+     - 225 s at tt
+     - 18.8
+   * - frame, extracted core, 2.5 us at 5 MHz (tt, slow, fast, slow at 85 C)
      - 4
-     - 199 s at tt, ngspice alone
-     - 13
-   * - feedthrough, three one-frame decks a corner
+     - 223 s at tt
+     - 14.9
+   * - feedthrough, three one-frame decks a corner, extracted core
      - 9
-     - 214 s (641 s for the three decks at fast)
-     - 32
-   * - droop
+     - 219 s (the steady deck at tt)
+     - 32.9
+   * - droop, two extracted cores, 2.76 us
      - 1
-     - 126 s at fast
-     - 2.1
+     - 241 s at fast
+     - 4.0
    * - model bench, five pair runs side by side and the model in Icarus
      - 1, and again for the fault preset_ramp_size
-     - 306 s at tt
-     - 10.2
+     - 313 s a corner
+     - 10.4
    * - transfer
      - 3
      - 71 s at tt
      - 3.5
    * - offset, 40 samples
      - 1
-     - 180 s at slow
-     - 3.0
+     - 212 s at slow
+     - 3.5
    * - loop, noise and pair, each at three corners
      - 9
      - 5, 5 and 18 s at tt
@@ -56,8 +56,18 @@ Each figure below is the CPU time of one run of the redrawn design, taken with `
      - 1 each
      - 61 s together
      - 1.0
+   * - core bench, extracted core, 2.43 us at 2.5 MHz
+     - 3
+     - 129 s at tt
+     - 6.5
+   * - bias bench, extracted bias strip
+     - 3
+     - 3 s at tt
+     - 0.2
 
-The rest of the total is the other faults (each reruns a short bench), the builds, DRC, LVS and extraction of the pair, and the script tests.
+The rest of the total is the other faults (each reruns a short bench or LVS), the builds, DRC, LVS and extraction of the pair, the bias strip and the core, and the script tests. The core holds 1508 transistors and 3580 wiring capacitors, against 1192 transistors and 2104 capacitors in four extracted pairs, yet a frame takes the same 225 s as on the pairs with schematic control blocks, because those blocks were already in the netlist as transistors.
+
+The droop deck was compared at fast, on the first assembly of the core, with its step capped at 2 ns and at 10 ns. The 10 ns cap took 264 s against 346 s (two runs side by side outside CI), moved the four read levels by 0.02 mV at most and the droop by 0.002 mV, and is kept. The core bench stops 20 ns after slot 2 ends, 2.43 us in, where a first cut ran to 2.63 us.
 
 Redraw
 ------

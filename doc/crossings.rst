@@ -3,7 +3,7 @@ Crossings
 
 The three sign-off corners join each process extreme to its own extremes of temperature, supply and passives: slow process with -20 C, 1.08 V and wcs passives, fast process with 85 C, 1.32 V and bcs passives. The specification allows any combination within its ranges, so the crossings run also pairs them the other way. bench/crossings.toml includes signoff/spemux.toml and adds the corners below. CI never runs it.
 
-The figures below were made on the slot-ahead design before its amplifier and bias block were redrawn in wider fingers. `make crossings` has not been run on the redrawn design. The frame bench's 10 MS/s run at ss, 85 C and 1.08 V is now an own row of CI (settling_10msps_slow_hot).
+The figures below were made on the slot-ahead design before its amplifier and bias block were redrawn in wider fingers. `make crossings` has not been run on the redrawn design, nor on the drawn core, whose extracted netlist the frames now simulate. The frame bench's 10 MS/s run at ss, 85 C and 1.08 V is now an own row of CI (settling_10msps_slow_hot).
 
 .. list-table::
    :header-rows: 1

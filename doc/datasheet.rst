@@ -75,7 +75,7 @@ A frame starts on a rising edge of HOLD. Slot 0 starts on a rising CLK edge two 
 
 You must take the channel order from FIRST. Count CLK edges from the one that ends the slot in which FIRST was high, not from HOLD or BUSY, because the latency from HOLD to slot 0 varies by one period. The value of a slot is the line just before the CLK edge that ends it. Convert there, or anywhere after 150 ns into the slot.
 
-Each slot opens with the cell's amplifier as a follower, which drives the line to VCM for about 21.8 ns at typical (19.2 to 26.4 ns over the corners, 17.2 ns at ff with 1.08 V) before the capacitor is flipped. The line therefore dips to VCM at the start of every slot, whatever the previous channel held.
+Each slot opens with the cell's amplifier as a follower, which drives the line to VCM for about 22.5 ns at typical (19.7 to 27.7 ns over the corners, 17.7 ns at ff with 1.08 V) before the capacitor is flipped. The line therefore dips to VCM at the start of every slot, whatever the previous channel held.
 
 OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM and keeps whatever charge your ADC leaves on it. An ADC that samples outside BUSY reads an undefined level.
 
@@ -83,7 +83,7 @@ Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz and 1.8
 
 .. figure:: frame_tt.png
 
-   One frame at typical, from the frame bench on the extracted pairs with the sequencer acting (a run of `make frame-plot`, which runs the same bench as `make check` at typical). The line presets to VCM at the start of each slot and then settles to the channel's level.
+   One frame at typical, from the frame bench on the extracted core with the sequencer acting, in the clean-clone CI run, plotted with scripts/plot_frame.py as `make frame-plot` does. The line presets to VCM at the start of each slot and then settles to the channel's level.
 
 Slot-ahead bias and 10 MS/s
 ---------------------------
@@ -117,14 +117,14 @@ Timing
      - from one slot before its slot to the end of it
      - boost enable of the sequencer
    * - line preset at the start of a slot
-     - 21.8 ns typical, 26.4 ns slow, 19.2 ns fast
-     - CI, frame (extracted pairs)
+     - 22.3 to 22.7 ns typical, 27.3 to 27.7 ns slow, 19.7 to 20.1 ns fast
+     - CI, frame (extracted core)
    * - worst slot's time to within 1 mV for good, at 2.5 MHz
-     - 53.6 ns typical, 64.2 ns slow, 65.8 ns fast
-     - CI, frame (extracted pairs)
+     - 54.9 ns typical, 65.9 ns slow, 66.4 ns fast
+     - CI, frame (extracted core)
    * - the same at 5 MHz
-     - 54.0 ns typical, 64.8 ns slow, 61.6 ns fast, 61.7 ns slow at 85 C
-     - CI, frame (extracted pairs)
+     - 55.5 ns typical, 66.7 ns slow, 61.6 ns fast, 63.9 ns slow at 85 C
+     - CI, frame (extracted core)
 
 Electrical characteristics
 --------------------------
@@ -141,14 +141,14 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      - limit
      - source
    * - largest error of a slot, any input
-     - 4.58 mV
-     - 3.97 mV
-     - 4.49 mV
+     - 5.74 mV
+     - 4.90 mV
+     - 6.19 mV
      - 10 mV
      - CI, frame, extracted
    * - amplifier offset, follower level less VCM
      - 0.756 mV
-     - -0.166 mV
+     - -0.165 mV
      - 1.43 mV
      -
      - model run, extracted
@@ -177,35 +177,35 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      -
      - CI, transfer, schematic
    * - settling error 150 ns into a slot, 0.8 V between neighbours
-     - 0.007 mV
-     - 0.004 mV
+     - 0.008 mV
+     - 0.0045 mV
      - 0.013 mV
      - 1 mV
      - CI, frame, extracted
    * - settling error 75 ns into a slot at 10 MS/s
-     - 0.522 mV
-     - 0.427 mV
-     - 0.480 mV
+     - 0.542 mV
+     - 0.355 mV
+     - 0.500 mV
      - 1 mV (stretch)
      - CI, frame at 5 MHz, extracted
    * - the same at ss, 85 C and 1.08 V
      -
-     - 0.634 mV
+     - 0.560 mV
      -
      - 1 mV (stretch)
      - CI, frame at 5 MHz, extracted
    * - feedthrough of a 0.4 V input step in hold
+     - 0.016 mV
      - 0.014 mV
-     - 0.012 mV
-     - 0.051 mV
+     - 0.052 mV
      - 1 mV
      - CI, feedthrough, extracted
    * - droop over a 1.6 us frame
      -
      -
-     - 0.071 mV
+     - 0.086 mV
      - 0.5 mV
-     - CI, droop, extracted
+     - CI, droop on two cores, extracted
    * - phase margin of the read loop, worst of 0.15, 0.55, 0.95 V and the preset
      - 73.3 deg
      - 70.3 deg
@@ -231,7 +231,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      - 1.6 mW
      - CI, frame, extracted
    * - power at 10 MS/s
-     - 0.619 mW
+     - 0.618 mW
      -
      -
      - 1.6 mW
@@ -249,9 +249,9 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      -
      - CI, noise, schematic
    * - lowest SFDR of the eight channels
-     - 74.4 dB
-     - 74.1 dB
-     - 72.7 dB
+     - 75.1 dB
+     - 74.0 dB
+     - 73.0 dB
      -
      - model run, model
    * - offset yield, 40 mismatch samples within 10 mV
@@ -268,7 +268,7 @@ The SFDR comes from the model's long record: 4096 frames at the minimum HOLD spa
 Crosstalk within a pair
 -----------------------
 
-The two summing nets of a drawn pair are kept apart by the layout: each cell's summing bus runs on its own side of the capacitor row, the top plates are contacted by narrow strips far from the other cell's, and a grounded strip runs along each tile edge. The extraction finds no capacitance between the two summing nets (Magic's extraction counts none beyond 8 um, and narrower trial gaps put it near 0.2 fF) and 0.08 and 0.11 fF from each summing net to its partner's signal plate. The model bench fits 0.056 mV per volt of the partner's level into the cell read first and 0.184 mV per volt into the cell read second at typical, so a full-scale tone on one channel appears on its partner about 74 dB down or lower. The model run at the fast corner fits 0.240 mV per volt into the cell read second and gives 72.7 dB, which the typical-only own rows do not judge. The model bench holds one extracted pair, so these figures leave out the neighbouring pairs. The extraction of the whole core puts 0.22 fF between the summing nets across each tile boundary (cell 1 and cell 2, 3 and 4, 5 and 6), and the frame, feedthrough and droop benches simulate the whole extracted core, so that coupling is in their figures.
+The two summing nets of a drawn pair are kept apart by the layout: each cell's summing bus runs on its own side of the capacitor row, the top plates are contacted by narrow strips far from the other cell's, and a grounded strip runs along each tile edge. The extraction finds no capacitance between the two summing nets (Magic's extraction counts none beyond 8 um, and narrower trial gaps put it near 0.2 fF) and 0.08 and 0.11 fF from each summing net to its partner's signal plate. The model bench fits 0.054 mV per volt of the partner's level into the cell read first and 0.167 mV per volt into the cell read second at typical, so a full-scale tone on one channel appears on its partner about 75 dB down or lower. The model run at the fast corner fits 0.232 mV per volt into the cell read second and gives 73.0 dB, which the typical-only own rows do not judge. The model bench holds one extracted pair, so these figures leave out the neighbouring pairs. The extraction of the whole core puts 0.22 fF between the summing nets across each tile boundary (cell 1 and cell 2, 3 and 4, 5 and 6), and the frame, feedthrough and droop benches simulate the whole extracted core, so that coupling is in their figures.
 
 Curves
 ------
@@ -283,13 +283,13 @@ Curves
 
 .. figure:: spectrum_tt.png
 
-   Spectrum of IN0 in the model's long record at typical. The largest spur is IN0's own third harmonic, 85.6 dB down, from the level dependence of the pedestal. On IN1, the cell read second, the largest spur is IN0's tone, 74.4 dB down. Plotted by `make datasheet-plots` from the model run.
+   Spectrum of IN0 in the model's long record at typical. The largest spur is IN0's own third harmonic, 85.3 dB down, from the level dependence of the pedestal. On IN1, the cell read second, the largest spur is IN0's tone, 75.1 dB down. Plotted by `make datasheet-plots` from the model run.
 
 
 Layout and integration
 ----------------------
 
-The analog core is delivered as the drawn block spemux_core, 538.6 um by 198.3 um (0.107 mm²), with its GDS and an abstract LEF (build/layout/spemux_core.gds and .lef, from `make layout`). The analog pins (IN0 to IN7, VCM, IBIAS and OUT on Metal3, VDD and VSS on Metal4 straps) are on its west edge, and every logic pin is on Metal2 on its south edge: the read and boost enables under each cell's column, and the pin and sample buffers' pins at the east end. The routed sequencer, 98.75 um square from the stock flow at 20 % utilisation (66 cells), goes below the core's south edge, under its east half. Its sixteen read and boost outputs fan out along that edge to the columns, and its pin and sample nets meet the buffers at the east end, so no digital route crosses the analog rows. Route CLK, HOLD, RESET, BUSY and FIRST from their pads to the same east end.
+The analog core is delivered as the drawn block spemux_core, 538.6 um by 200.3 um (0.108 mm²), with its GDS and an abstract LEF (build/layout/spemux_core.gds and .lef, from `make layout`). The analog pins (IN0 to IN7, VCM, IBIAS and OUT on Metal3, VDD and VSS on Metal4 straps) are on its west edge, and every logic pin is on Metal2 on its south edge: the read and boost enables under each cell's column, and the pin and sample buffers' pins at the east end. The routed sequencer, 98.75 um square from the stock flow at 20 % utilisation (66 cells), goes below the core's south edge, under its east half. Its sixteen read and boost outputs fan out along that edge to the columns, and its pin and sample nets meet the buffers at the east end, so no digital route crosses the analog rows. Route CLK, HOLD, RESET, BUSY and FIRST from their pads to the same east end.
 
 .. figure:: spemux_core.png
 
@@ -310,17 +310,17 @@ These figures come from the core's own configuration (signoff/spemux_core.toml) 
      - fast
      - source
    * - settling 150 ns into the slots that read IN1 then IN2, 0.8 V apart, across a pair boundary (limit 1 mV)
-     - CORE_TT
-     - CORE_SLOW
-     - CORE_FAST
+     - 0.003 mV
+     - 0.0004 mV
+     - 0.008 mV
      - CI, core, extracted core
    * - summing-net coupling across a tile boundary, and inside a pair (own rows, 1 fF)
      - 0.22 and 0 fF
      -
      -
      - CI, wiring, extracted core
-   * - wiring capacitance of OUT, VCM, sample and track
-     - 133, 214, 125 and 104 fF
+   * - wiring capacitance of OUT, VCM, sample and track, and of each input
+     - 133, 214, 125 and 104 fF, and 162 to 164 fF
      -
      -
      - CI, wiring, extracted core
@@ -353,44 +353,44 @@ The model bench (`model` in signoff/spemux.toml) fits the parameters to transien
      - fast
    * - offset
      - 0.756 mV
-     - -0.166 mV
+     - -0.165 mV
      - 1.43 mV
    * - pedestal at 0.15 and 0.95 V
-     - 1.81 and -1.16 mV
+     - 1.80 and -1.17 mV
      - 1.93 and -1.09 mV
      - 1.24 and -1.96 mV
    * - crosstalk into the cell read first, partner at 0.15 and 0.95 V
-     - 0.038 and 0.045 mV
-     - 0.058 and 0.078 mV
-     - 0.009 and 0.021 mV
+     - 0.040 and 0.043 mV
+     - 0.053 and 0.077 mV
+     - 0.003 and 0.023 mV
    * - crosstalk into the cell read second, partner at 0.15 and 0.95 V
-     - -0.561 and -0.414 mV
-     - -0.407 and -0.260 mV
-     - -0.696 and -0.504 mV
+     - -0.559 and -0.426 mV
+     - -0.408 and -0.260 mV
+     - -0.696 and -0.510 mV
    * - preset
      - 22.1 ns
      - 26.8 ns
      - 19.5 ns
    * - slew of the follower, rising and falling
-     - 249.3 and 52.3 V/us
-     - 89.3 and 30.8 V/us
-     - 323.0 and 68.1 V/us
+     - 249.8 and 52.2 V/us
+     - 89.3 and 30.7 V/us
+     - 322.9 and 68.1 V/us
    * - slew of the read loop, rising and falling
-     - 21.9 and 25.3 V/us
-     - 21.1 and 23.4 V/us
+     - 21.8 and 25.3 V/us
+     - 21.2 and 23.4 V/us
      - 23.9 and 28.7 V/us
    * - settling time constant
      - 3.88 ns
-     - 5.53 ns
+     - 5.58 ns
      - 3.55 ns
    * - droop
-     - -0.00058 mV/us
-     - 0.00041 mV/us
-     - -0.074 mV/us
+     - -0.00057 mV/us
+     - -0.00004 mV/us
+     - -0.076 mV/us
    * - largest difference from the transistors, nine levels
-     - 0.209 mV
-     - 0.234 mV
-     - 0.210 mV
+     - 0.178 mV
+     - 0.230 mV
+     - 0.213 mV
 
 The specification holds the agreement to 0.5 mV at typical. The pedestal and crosstalk are fitted at 0.15, 0.35, 0.55, 0.75 and 0.95 V with the crosstalk of a mid-range partner into the cell read first taken as zero, and the model interpolates linearly between them. The droop is taken at mid-range. The model takes no bias state, because every read happens at full current. It also leaves out the tracking lag of the input, a delay of about 12 ns common to all channels.
 

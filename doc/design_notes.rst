@@ -41,7 +41,7 @@ Fewer, wider fingers
    The extracted pair held 560 transistors, because every drawn finger is a device and each amplifier was drawn as 224 fingers, 132 of them 2 um by 2 um mirror units. The amplifier is now drawn in 97 fingers: diode, tail and sink as 2, 12 and 24 fingers of 8 um by 2 um in two rows that share one centre, the load and the output stage in fingers of 9.3 and 10 um, and the input pair unchanged. The pair holds 298 transistors. The flip delay's sink became one 8 um finger of the diode and its ramp MIM grew from 7.5 to 15 um square, so the preset stays within 21 to 28 ns. The bias block is drawn in 4 um fingers, 120 in all against 245. The clean-clone CI runs before and after the redraw gave, on the schematic cell benches: phase margin 72.7 and 73.3 deg at typical, held noise 127.3 and 129.3 uV at typical and 142.7 and 143.7 uV at fast, transfer 0.057 and 0.075 mV at slow and 0.147 and 0.141 mV at fast, offset yield 40 of 40 both. On the extracted pairs they gave droop 0.070 and 0.071 mV at fast, settling 0.035 and 0.007 mV at typical, and power 0.528 and 0.614 mW, the last from the larger tail and sink. The model bench at typical gave agreement 0.222 and 0.209 mV, crosstalk 0.184 and 0.184 mV/V, SFDR 74.5 and 74.4 dB and preset 23.7 and 22.1 ns. The slow corner's held noise rose from 129.7 to 135.9 uV, still within the stretch row.
 
 Preset shorter at the fast corner
-   With the 8 um sink and the 15 um ramp MIM, the frame bench in the clean-clone CI run gave a preset of 21.8 ns at typical, 26.4 ns at slow, 19.2 ns at fast and 17.2 ns at ff, 85 C and 1.08 V on the extracted pairs, against 23.7, 28.2 and 21.2 ns before (model run of the slot-ahead design). Every corner moved down by 6 to 9 %, and the spread between slow and fast grew from 1.33 to 1.37 times, so no ramp MIM puts both ends within the 21 to 28 ns that the plan gives. The history rows, which a short preset would fail first, read 0.07 mV at fast and 0.11 mV at ff with 1.08 V against 1 mV, and the model_preset row holds at typical. A larger MIM would lengthen the slow corner's preset past 28 ns and take back the time that the 10 MS/s row at the hot slow crossing gained, so the MIM stays at 15 um and the fast end is listed as open.
+   With the 8 um sink and the 15 um ramp MIM, the frame bench in the clean-clone CI run gave a preset of 21.8 ns at typical, 26.4 ns at slow, 19.2 ns at fast and 17.2 ns at ff, 85 C and 1.08 V on the extracted pairs, against 23.7, 28.2 and 21.2 ns before (model run of the slot-ahead design). Every corner moved down by 6 to 9 %, and the spread between slow and fast grew from 1.33 to 1.37 times, so no ramp MIM puts both ends within the 21 to 28 ns that the plan gives. The history rows, which a short preset would fail first, read 0.07 mV at fast and 0.11 mV at ff with 1.08 V against 1 mV, and the model_preset row holds at typical. A larger MIM would lengthen the slow corner's preset past 28 ns and take back the time that the 10 MS/s row at the hot slow crossing gained, so the MIM stays at 15 um and the fast end is listed as open. On the drawn core the extracted flip delays add their ramp wiring, and the clean-clone CI run read 22.3 to 22.7 ns at typical, 27.3 to 27.7 ns at slow, 19.7 to 20.1 ns at fast and 17.7 to 18.0 ns at ff with 1.08 V. The fast end is still short and the slow end within 0.3 ns of 28 ns.
 
 10 MS/s at the hot slow crossing
    At ss, 85 C and 1.08 V with CLK at 5 MHz, the frame on the extracted pairs of the slot-ahead design read 1.35 mV 75 ns into its worst slot, which reached 1 mV only at 79 ns. The first attempt re-centred the amplifier's mirror upward while it was redrawn, from 8:42:82 to 2:12:24 fingers (tail 96 uA and sink 192 uA at full current), so the first stage slews and crosses over faster at the same compensation. The clean-clone CI run gives 0.63 mV at 75 ns (own stretch row settling_10msps_slow_hot) and reaches 1 mV at 61.7 ns, and the frame's power at typical rose from 0.528 to 0.614 mW. In a schematic frame at that crossing the line reached VCM about 13 ns after the read edge and waited for the rest of the 24.7 ns preset, so a shorter preset is the next means if more speed is needed.

@@ -20,7 +20,7 @@ def main():
     parser.add_argument("data", help="frame.dat written by the frame bench")
     parser.add_argument("png", help="picture to write")
     parser.add_argument("--vdd", default="1.2", help="supply in volts")
-    parser.add_argument("--title", default="Spemux frame, extracted pairs, typical corner")
+    parser.add_argument("--title", default="Spemux frame, extracted core, typical corner")
     arguments = parser.parse_args()
     try:
         vdd = slots.setting(arguments.vdd, "SIGNOFF_VDD", "supply")

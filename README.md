@@ -18,43 +18,47 @@ The datasheet, doc/datasheet.rst, tells you how to use the IP: pins, frame timin
 
 ## Results
 
-Every figure below comes from one run of `make check` in a clean clone (the whole of `.ci/run`), which left them in build/signoff/spemux/spec/values.csv and build/signoff/spemux_pair/spec/values.csv. The netlist column says what the bench simulated. "Extracted" means the four pairs are the netlist that signoff extracts from the drawn pair, while the bias, buffers and delays stay schematic; the run's cells.spice begins with "spemux_pair, extracted by Magic". "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+Every figure below comes from one run of `make check` in a clean clone (the whole of `.ci/run`), which left them in the values.csv of build/signoff/spemux/spec, build/signoff/spemux_core/spec and build/signoff/spemux_pair/spec. The netlist column says what the bench simulated. "Extracted core" means the netlist that signoff extracts from the drawn core, pairs, bias strip, control columns, shared logic and all the wiring between them; the run's cells.spice begins with "spemux_core, extracted by Magic". "Extracted pair" and "extracted bias strip" are the netlists of those blocks alone, taken from the same drawing, with the other blocks as schematics. "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | bench | netlist |
 |---|---|---|---|---|---|---|
-| function, largest slot error | 10 mV | 4.58 mV | 3.97 mV | 4.49 mV | frame | extracted |
-| settling, 150 ns into the slot | 1 mV | 0.007 mV | 0.004 mV | 0.013 mV | frame | extracted |
-| settling at ss, 85 C, 1.08 V, own row | 1 mV | | 0.024 mV | | frame | extracted |
-| settling at 10 MS/s, 75 ns into the slot (stretch, and own rows at slow and fast) | 1 mV | 0.522 mV | 0.427 mV | 0.480 mV | frame at 5 MHz | extracted |
-| settling at 10 MS/s at ss, 85 C, 1.08 V, own stretch row | 1 mV | | 0.634 mV | | frame at 5 MHz | extracted |
-| power at 5 MS/s | 1.6 mW | 0.614 mW | | | frame | extracted |
-| power at 10 MS/s, own row | 1.6 mW | 0.619 mW | | | frame at 5 MHz | extracted |
-| history, own row | 1 mV | 0.046 mV | 0.014 mV | 0.068 mV | frame | extracted |
-| history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.108 mV | frame | extracted |
-| feedthrough, largest move of a read output | 1 mV | 0.014 mV | 0.012 mV | 0.051 mV | feedthrough | extracted |
-| hold droop over 1.6 us (and own row at half of it) | 0.5 mV (0.25 mV) | | | 0.071 mV | droop | extracted |
-| pair settling, the pair alone | 1 mV | 0.009 mV | 0.006 mV | 0.015 mV | pair | extracted |
-| transfer, distance from the best-fit line | 1.5 mV | 0.073 mV | 0.075 mV | 0.141 mV | transfer | schematic |
+| function, largest slot error | 10 mV | 5.74 mV | 4.90 mV | 6.19 mV | frame | extracted core |
+| settling, 150 ns into the slot | 1 mV | 0.008 mV | 0.0045 mV | 0.013 mV | frame | extracted core |
+| settling at ss, 85 C, 1.08 V, own row | 1 mV | | 0.026 mV | | frame | extracted core |
+| settling at 10 MS/s, 75 ns into the slot (stretch, and own rows at slow and fast) | 1 mV | 0.542 mV | 0.355 mV | 0.500 mV | frame at 5 MHz | extracted core |
+| settling at 10 MS/s at ss, 85 C, 1.08 V, own stretch row | 1 mV | | 0.560 mV | | frame at 5 MHz | extracted core |
+| power at 5 MS/s | 1.6 mW | 0.614 mW | | | frame | extracted core |
+| power at 10 MS/s, own row | 1.6 mW | 0.618 mW | | | frame at 5 MHz | extracted core |
+| history, own row | 1 mV | 0.027 mV | 0.016 mV | 0.094 mV | frame | extracted core |
+| history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.079 mV | frame | extracted core |
+| feedthrough, largest move of a read output | 1 mV | 0.016 mV | 0.014 mV | 0.052 mV | feedthrough | extracted core |
+| hold droop over 1.6 us (and own row at half of it) | 0.5 mV (0.25 mV) | | | 0.086 mV | droop, two cores | extracted core |
+| core settling, IN1 then IN2 across a pair boundary | 1 mV | 0.003 mV | 0.0004 mV | 0.008 mV | core | extracted core |
+| summing-net coupling between pairs, own row | 1 fF | 0.22 fF | | | wiring | extracted core |
+| summing-net coupling inside a pair, own row | 1 fF | 0 fF | | | wiring | extracted core |
+| spread of the eight full cell currents, own row | 1 % | 0.085 % | 0.072 % | 0.100 % | bias | extracted bias strip |
+| pair settling, the pair alone | 1 mV | 0.009 mV | 0.006 mV | 0.015 mV | pair | extracted pair |
+| transfer, distance from the best-fit line | 1.5 mV | 0.072 mV | 0.073 mV | 0.143 mV | transfer | schematic |
 | offset yield, 40 mismatch samples within 10 mV | 38 of 40 | | 40 of 40 | | offset | schematic |
 | phase margin, worst of read and preset | 55 deg | 73.3 deg | 70.3 deg | 73.8 deg | loop | schematic |
-| held noise, estimate (stretch) | 150 uV | 129.3 uV | 135.9 uV | 143.7 uV | noise | schematic |
-| model agreement, nine levels | 0.5 mV | 0.209 mV | | | model | extracted and model |
-| crosstalk into a pair's cell, per volt of its partner, own row | 0.2 mV/V | 0.184 mV/V | | | model | extracted |
-| lowest SFDR of the eight channels, own row | 74 dB | 74.4 dB | | | model | model |
-| line preset that the model fits, own row | 17.8 to 29.6 ns | 22.1 ns | | | model | extracted |
+| held noise, estimate (stretch) | 150 uV | 129.3 uV | 135.8 uV | 143.7 uV | noise | schematic |
+| model agreement, nine levels | 0.5 mV | 0.178 mV | | | model | extracted pair and model |
+| crosstalk into a pair's cell, per volt of its partner, own row | 0.2 mV/V | 0.167 mV/V | | | model | extracted pair |
+| lowest SFDR of the eight channels, own row | 74 dB | 75.1 dB | | | model | model |
+| line preset that the model fits, own row | 17.8 to 29.6 ns | 22.1 ns | | | model | extracted pair |
 | sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic | RTL and model |
 | setup and hold slack, slow and fast libraries, 5 % derate, gating checks included | 0 ns | 0.667 and 0.114 ns | | | flow | routed |
 | routing and antenna violations | 0 | 0 | | | flow | routed |
 
-The worst slot reaches 1 mV for good 53.6 ns into its 200 ns slot at typical, 64.2 ns at slow and 65.8 ns at fast, and with CLK at 5 MHz 54.0 ns into its 100 ns slot at typical, 64.8 ns at slow, 61.6 ns at fast and 61.7 ns at slow with 85 C, so the same design serves 10 MS/s. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures.
+The worst slot reaches 1 mV for good 54.9 ns into its 200 ns slot at typical, 65.9 ns at slow and 66.4 ns at fast, and with CLK at 5 MHz 55.5 ns into its 100 ns slot at typical, 66.7 ns at slow, 61.6 ns at fast and 63.9 ns at slow with 85 C, so the same design serves 10 MS/s. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures.
 
 ![One frame at typical](doc/frame_tt.png)
 
-The picture is written by `make frame-plot`, which runs the frame bench at typical on the extracted pairs and plots its frame.dat with scripts/plot_frame.py. It shows the line, the eight slot enables and the pins, with a dotted line at each slot boundary.
+The picture is the frame bench at typical in the clean-clone run, on the extracted core, plotted from its frame.dat with scripts/plot_frame.py as `make frame-plot` does. It shows the line, the eight slot enables and the pins, with a dotted line at each slot boundary.
 
 ## Layout
 
-The drawn block is spemux_core, the whole analog core, 538.6 um wide and 198.3 um high (0.107 mm²). `make layout` draws it with layout/spemux_core.tcl in batch Magic from the kit's device generators, joined by straight wires and vias, writes build/layout/spemux_core.gds and its abstract view build/layout/spemux_core.lef (Magic's `lef write -hide -toplayer`), copies the pair and the bias strip out of the core's GDS as GDS files of their own, and adds the EXTBlock that Magic leaves out over the nulling resistors. GDS and LEF are never committed.
+The drawn block is spemux_core, the whole analog core, 538.6 um wide and 200.3 um high (0.108 mm²). `make layout` draws it with layout/spemux_core.tcl in batch Magic from the kit's device generators, joined by straight wires and vias, writes build/layout/spemux_core.gds and its abstract view build/layout/spemux_core.lef (Magic's `lef write -hide -toplayer`), copies the pair and the bias strip out of the core's GDS as GDS files of their own, and adds the EXTBlock that Magic leaves out over the nulling resistors. GDS and LEF are never committed.
 
 ![The drawn core](doc/spemux_core.png)
 
@@ -65,7 +69,7 @@ From the south edge, which faces the sequencer, the core holds these rows:
 | control columns | 8 × 60 um by 17.4 um | one under each cell: its read buffer, boost buffer and flip delay (a 15 um MIM ramp); cell 1 of each pair takes the mirror image |
 | shared logic | 36.6 um by 17.4 um, east of the columns | the buffers of CLK, HOLD, RESET, BUSY and FIRST, the sample buffer, the track delay and the track buffer |
 | bias strip | 480 um by 30 um | the mirror of spemux_bias, described below |
-| input channel | 10 um | IN0 to IN7 on Metal3 tracks from the west edge, each rising on Metal4 to its cell |
+| input channel | 12 um | IN0 to IN7, each on a Metal3 track the length of the row between two vss shields, rising on Metal4 to its cell |
 | pair tiles | 4 × 120 um by 135.4 um | the drawn pair, described below |
 
 The bias strip's mirror is one row of 50 fingers of 4 um by 2 um between a dummy at each end. Each output's six full-current fingers and the reference's two are interleaved so that every output has the reference's centroid. The cancel fingers (two an output) stand in a row of their own, in the order 0 to 7 then 7 to 0 between dummies, and the eight idle fingers (4 um by 8 um) in a third row. Each output's boost switch, cascode and inverter sit within 6 um of its output riser, which runs straight up to its cell and down to its flip delay on Metal2. Read and flip of each cell rise from its column on Metal4 through the bias strip, which holds no Metal4, and the line, VCM, sample and track run the length of the row on the buses of the pair tiles. Metal4 straps at both ends join every row's VDD and VSS rails.
@@ -77,13 +81,13 @@ The bias strip's mirror is one row of 50 fingers of 4 um by 2 um between a dummy
 | clk, hold, reset, busy, first, clk_logic, hold_logic, reset_logic, sample_logic, busy_logic, first_logic | Metal2 | south, at the shared logic |
 | read_logic0 to read_logic7, boost_logic0 to boost_logic7 | Metal2 | south, at each cell's column |
 
-The extracted core holds 1508 transistors, 49 MIMs, 8 nulling resistors and 3484 wiring capacitors, because every drawn finger becomes a device of the netlist that the benches simulate.
+The extracted core holds 1508 transistors, 49 MIMs, 8 nulling resistors and 3580 wiring capacitors, because every drawn finger becomes a device of the netlist that the benches simulate.
 
 The pair tile holds two adjacent cells, 120 um by 135.4 um. From the bottom, it holds the two amplifiers as mirror images, the two switch blocks, a routing channel and the row of hold capacitors. Each hold capacitor is four unit MIMs of 12.86 um, and the eight units of the pair stand in one common-centroid row in the order A B B A B A A B. The summing node is the top plate of each unit, so the signal plate shields it from the substrate. Each top plate is contacted by a 2 um strip down its middle, each cell's summing bus runs on its own side of the row, and a Metal2 strip tied to vss runs along each tile edge, so the two summing nets of a pair stay more than 8 um apart. Each amplifier's bias mirror is two rows of 8 um by 2 um fingers, each row sink, tail, diode, tail, sink about one centre, so the 2:12:24 ratio of diode, tail and sink is set by whole fingers. Its input pair is placed dummy, A B B A A B B A, dummy, its load and output stage are drawn in fingers of 9.3 and 10 um, and its 3.3 pF Miller capacitor takes the lower outer corner of the tile. Every switch is one finger. The extracted pair holds 298 transistors.
 
 ![The drawn pair](doc/spemux_pair.png)
 
-signoff/spemux_core.toml checks the core: DRC in the kit's KLayout deck, LVS against ip/spemux_core.sp, extraction, the LEF, the row core_settling and the own rows below, and the planted fault read_logic_swapped_pins, which LVS must catch. signoff/spemux_pair.toml checks the drawn pair alone the same way, with its row pair_settling and its planted fault. From the extraction of the core, 0.22 fF joins the summing nets of neighbouring pairs at each of the three tile boundaries and none joins the two summing nets of a pair (wiring bench). The line carries 133 fF of wiring, VCM 214 fF, sample 125 fF and track 104 fF.
+signoff/spemux_core.toml checks the core: DRC in the kit's KLayout deck, LVS against ip/spemux_core.sp, extraction, the LEF, the row core_settling and the own rows on summing-net coupling and the spread of the cell currents, and the planted fault read_logic_swapped_pins, which LVS must catch. signoff/spemux_pair.toml checks the drawn pair alone the same way, with its row pair_settling and its planted fault. From the extraction of the core, 0.22 fF joins the summing nets of neighbouring pairs at each of the three tile boundaries and none joins the two summing nets of a pair (wiring bench). The line carries 133 fF of wiring, VCM 214 fF, sample 125 fF and track 104 fF, and every input 162 to 164 fF, 0.6 fF of it to the other inputs (the same extraction, read outside CI).
 
 ## Pins
 
@@ -104,13 +108,13 @@ Slot k reads INk. Slot 0 starts on a rising CLK edge two or three periods after 
 
 Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz and 1.8 us apart at 5 MHz. A HOLD edge in the half period after BUSY falls is not seen, because the end-of-frame clear is still asserted then.
 
-Each slot opens with the cell's amplifier as a follower driving the line to VCM before its capacitor is flipped. The preset lasts 21.8 ns at typical and 19.2 to 26.4 ns over the corners (frame bench on the extracted pairs), timed by a copy of the cell's full bias current that discharges a small MIM. Without it, a cell that holds 0.15 V and is flipped onto a line left at 0.95 V lifts its summing plate above VDD at low supply and loses charge.
+Each slot opens with the cell's amplifier as a follower driving the line to VCM before its capacitor is flipped. The preset lasts 22.3 to 22.7 ns at typical, 27.3 to 27.7 ns at slow and 19.7 to 20.1 ns at fast (frame bench on the extracted core), timed by a copy of the cell's full bias current that discharges a small MIM. Without it, a cell that holds 0.15 V and is flipped onto a line left at 0.95 V lifts its summing plate above VDD at low supply and loses charge.
 
 OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM, and an ADC that samples outside BUSY reads an undefined level.
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench, and the pending list holds one aim, the preset's span over the corners, which the redraw in wider fingers left outside the 21 to 28 ns that the plan gives. In the last clean-clone run of `make check`, signoff/spemux.toml (the specification on the extracted core), signoff/spemux_core.toml (the drawn core) and signoff/spemux_pair.toml (the drawn pair) all ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all six planted faults caught and 64 script tests passed. The run took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes, within the 120 CPU-minutes that keep CI within an hour on 2 cores (see doc/cpu_time.rst).
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench, and the pending list holds one aim, the preset's span over the corners, which the redraw in wider fingers left outside the 21 to 28 ns that the plan gives. In the last clean-clone run of `make check`, signoff/spemux.toml (the specification on the extracted core), signoff/spemux_core.toml (the drawn core) and signoff/spemux_pair.toml (the drawn pair) all ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all six planted faults caught and 64 script tests passed. The run took 18.1 minutes on 8 cores and 106.4 CPU-minutes, within the 120 CPU-minutes that keep CI within an hour on 2 cores (see doc/cpu_time.rst).
 
 These commands build and check everything:
 
