@@ -6,7 +6,7 @@ A CI run must finish within two hours on a machine of two cores, so the whole of
 Total
 -----
 
-The clean-clone run of `.ci/run` on the drawn core (a fresh clone with an empty HOME and a copy of shared/ beside it, on 8 cores, commit 2e09376) took 106.4 CPU-minutes (6339 s user and 44 s system) and 18.1 minutes of wall time. All three configurations ended in SIGNOFF PASS. The run before the core was drawn, on the redrawn pair, took 91.2 CPU-minutes and 14.5 minutes. The drawn core added its own configuration (about 9 CPU-minutes), a droop bench on two whole cores in place of four pairs (2 CPU-minutes more), and its wiring, which the frames and feedthrough decks simulate. A machine pinned to two cores was not tried. At 106 CPU-minutes it should end within about an hour, and no bench runs more than five simulations side by side, so none comes near its time-out.
+The clean-clone run of `.ci/run` on the drawn core (a fresh clone with an empty HOME and a copy of shared/ beside it, on 8 cores, commit 2e09376) took 106.4 CPU-minutes (6339 s user and 44 s system) and 18.1 minutes of wall time. All three configurations ended in SIGNOFF PASS. A second clean-clone run on commit 89ed704, after the model's refit, the documents and the pending list had changed, gave the same values.csv for all three configurations in 104.3 CPU-minutes (6217 s user and 42 s system) and 17.8 minutes. The run before the core was drawn, on the redrawn pair, took 91.2 CPU-minutes and 14.5 minutes. The drawn core added its own configuration (about 9 CPU-minutes), a droop bench on two whole cores in place of four pairs (2 CPU-minutes more), and its wiring, which the frames and feedthrough decks simulate. A machine pinned to two cores was not tried. At 106 CPU-minutes it should end within about an hour, and no bench runs more than five simulations side by side, so none comes near its time-out.
 
 Runs
 ----

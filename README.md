@@ -114,7 +114,7 @@ OUT is valid only during slots. Between frames no cell drives the line, so it fl
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench, and the pending list holds one aim, the preset's span over the corners, which the redraw in wider fingers left outside the 21 to 28 ns that the plan gives. In the last clean-clone run of `make check`, signoff/spemux.toml (the specification on the extracted core), signoff/spemux_core.toml (the drawn core) and signoff/spemux_pair.toml (the drawn pair) all ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all six planted faults caught and 64 script tests passed. The run took 18.1 minutes on 8 cores and 106.4 CPU-minutes, within the 120 CPU-minutes that keep CI within an hour on 2 cores (see doc/cpu_time.rst).
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench, and the pending list holds one aim, the preset's span over the corners, which the redraw in wider fingers left outside the 21 to 28 ns that the plan gives. In the last clean-clone run of `make check`, signoff/spemux.toml (the specification on the extracted core), signoff/spemux_core.toml (the drawn core) and signoff/spemux_pair.toml (the drawn pair) all ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all six planted faults caught and 64 script tests passed. The run took 17.8 minutes on 8 cores and 104.3 CPU-minutes, within the 120 CPU-minutes that keep CI within an hour on 2 cores (see doc/cpu_time.rst).
 
 These commands build and check everything:
 
