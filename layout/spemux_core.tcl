@@ -154,11 +154,10 @@ proc spemux_core_draw {} {
         foreach {y1 y2} [dict get $pair $supply] {
             dict lappend rails $supply [list [expr {$pair_y + $y1}] [expr {$pair_y + $y2}] $margin $row_end]
         }
-        lassign [dict get $bias pins $supply] layer x1 y1 x2 y2
+        lassign [core_rails $bias $supply] y1 y2
         dict lappend rails $supply [list [expr {$bias_y + $y1}] [expr {$bias_y + $y2}] $margin $row_end]
-        foreach {y1 y2} [core_rails $column $supply] {
-            dict lappend rails $supply [list $y1 $y2 $margin $control_end]
-        }
+        lassign [core_rails $column $supply] y1 y2
+        dict lappend rails $supply [list $y1 $y2 $margin $control_end]
     }
     foreach {supply x} $straps {
         set top 0.0
@@ -176,9 +175,8 @@ proc spemux_core_draw {} {
         core_riser m4 $x 0 $top 2.0
     }
     foreach supply {vss vdd} {
-        foreach {y1 y2} [core_rails $column $supply] {
-            ota_rect m1 $row_end $y1 $control_x $y2
-        }
+        lassign [core_rails $column $supply] y1 y2
+        ota_rect m1 $row_end $y1 $control_x $y2
     }
 
     # Label the ports in the schematic's order
