@@ -6,35 +6,58 @@ ICARUS_DIR := build/icarus
 
 SEQUENCER_SOURCES := $(RTL_DIR)/spemux_sequencer.sv
 COSIM_SOURCES     := $(RTL_DIR)/spemux_cosim.sv $(SEQUENCER_SOURCES)
+COSIM16_SOURCES   := $(RTL_DIR)/spemux_cosim16.sv $(SEQUENCER_SOURCES)
+COSIM16_LIBRARIES := $(COSIM_DIR)/spemux_cosim16_read.so $(COSIM_DIR)/spemux_cosim16_boost.so
 
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl logic flow check frame-plot crossings
+.PHONY: rtl logic logic16 flow flow16 check frame-plot crossings
 
-# Build the d_cosim library
-rtl: $(COSIM_DIR)/spemux_cosim.so
+# Build the d_cosim libraries
+rtl: $(COSIM_DIR)/spemux_cosim.so $(COSIM16_LIBRARIES)
 
 # vlnggen names its library after an argument that ends in .v, so from .sv
-# sources it writes .so and exits 0 even when Verilator fails. Check for the
-# library and rename it.
-$(COSIM_DIR)/spemux_cosim.so: $(COSIM_SOURCES)
-	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)
-	@echo "vlnggen $(COSIM_SOURCES), log in $(COSIM_DIR)/vlnggen.log"
-	cd $(COSIM_DIR) && ngspice vlnggen $(abspath $(COSIM_SOURCES)) \
+# sources it writes .so and exits 0 even when Verilator fails. Each library
+# is built in a folder of its own beside it, then checked for and renamed.
+# The sixteen-slot file holds two wrappers, so each of its libraries names
+# its top module, after -- because ngspice reads options anywhere on its
+# command line.
+define vlnggen
+	rm -rf $(basename $@)
+	mkdir -p $(basename $@)
+	@echo "vlnggen $(2), log in $(basename $@)/vlnggen.log"
+	cd $(basename $@) && ngspice vlnggen $(1) $(abspath $(2)) \
 		< /dev/null > vlnggen.log 2>&1
-	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
-	mv $(COSIM_DIR)/.so $@
+	@test -f $(basename $@)/.so || { cat $(basename $@)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv $(basename $@)/.so $@
+endef
+
+$(COSIM_DIR)/spemux_cosim.so: $(COSIM_SOURCES)
+	$(call vlnggen,,$(COSIM_SOURCES))
+
+# Both sixteen-slot libraries define the same Verilator symbols, and in one
+# deck the second library loaded would call the first one's model. Each is
+# linked again with -Bsymbolic, so that it binds its own.
+$(COSIM16_LIBRARIES): $(COSIM_DIR)/%.so: $(COSIM16_SOURCES)
+	$(call vlnggen,-- --top-module $*,$(COSIM16_SOURCES))
+	cd $(basename $@)/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
+		Vlng__ALL.a -pthread -lpthread -Wl,-Bsymbolic -o $(abspath $@)
 
 # Run the sequencer test and the sequencer bench around the model
 logic:
 	scripts/logic_bench.sh $(ICARUS_DIR)
 
+logic16:
+	scripts/logic_bench.sh --slots 16 $(ICARUS_DIR)16
+
 # Route the sequencer through the kit's stock flow and time it
 flow:
 	flow/run.sh build/flow
+
+flow16:
+	flow/run.sh --slots 16 build/flow16
 
 # Run sign-off on every configuration, then the script tests
 check: rtl layout
@@ -72,19 +95,20 @@ crossings: rtl layout
 		$(FRAME_FLAGS) -j $(JOBS) --out build/crossings/frame_high || status=1; \
 	exit $$status
 
-# Draw the core in batch Magic and add the EXTBlock that Magic leaves out
-# Magic writes the core and its LEF, and the pair and the bias strip are
-# copied out of the core's GDS with their subcells. Magic runs in an emptied
-# folder, so no stale .mag of a block is read back.
+# Draw the cores in batch Magic and add the EXTBlock that Magic leaves out
+# Magic writes each core and its LEF in a session of its own, and the pair
+# and the bias strips are copied out of the cores' GDS with their subcells.
+# Magic runs in an emptied folder, so no stale .mag of a block is read back.
 LAYOUT_DIR     := build/layout
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 LAYOUT_CELLS   := spemux_pair spemux_bias spemux_core
+LAYOUT16_CELLS := spemux_bias16 spemux_core16
 MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_LAYERS     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .PHONY: layout layout-plot
 
-layout: $(LAYOUT_DIR)/spemux_core.gds
+layout: $(LAYOUT_DIR)/spemux_core.gds $(LAYOUT_DIR)/spemux_core16.gds
 
 $(LAYOUT_DIR)/spemux_core.gds: $(LAYOUT_SOURCES) scripts/add_extblock.py
 	rm -rf $(LAYOUT_DIR)
@@ -100,18 +124,30 @@ $(LAYOUT_DIR)/spemux_core.gds: $(LAYOUT_SOURCES) scripts/add_extblock.py
 		klayout -zz -r scripts/gds_cell.py -rd gds=$(LAYOUT_DIR)/spemux_core.gds -rd cell=$$cell \
 			-rd out=$(LAYOUT_DIR)/$$cell.gds || exit 1; \
 	done
-	@for cell in $(LAYOUT_CELLS); do \
+	@echo "magic layout/spemux_core16.tcl, log in $(LAYOUT_DIR)/magic16.log"
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+		$(abspath layout/spemux_core16.tcl) < /dev/null > magic16.log 2>&1
+	@grep "^spemux_[a-z0-9]*:" $(LAYOUT_DIR)/magic16.log
+	@for file in spemux_core16.gds spemux_core16.lef; do \
+		test -f $(LAYOUT_DIR)/$$file || { tail -20 $(LAYOUT_DIR)/magic16.log; echo "magic wrote no $$file"; exit 1; }; \
+	done
+	klayout -zz -r scripts/gds_cell.py -rd gds=$(LAYOUT_DIR)/spemux_core16.gds -rd cell=spemux_bias16 \
+		-rd out=$(LAYOUT_DIR)/spemux_bias16.gds
+	@for cell in $(LAYOUT_CELLS) $(LAYOUT16_CELLS); do \
 		klayout -zz -r scripts/add_extblock.py -rd gds=$(LAYOUT_DIR)/$$cell.gds || exit 1; \
 	done
 
 $(LAYOUT_DIR)/spemux_pair.gds $(LAYOUT_DIR)/spemux_bias.gds $(LAYOUT_DIR)/spemux_core.lef: $(LAYOUT_DIR)/spemux_core.gds
+$(LAYOUT_DIR)/spemux_core16.gds $(LAYOUT_DIR)/spemux_bias16.gds $(LAYOUT_DIR)/spemux_core16.lef: $(LAYOUT_DIR)/spemux_core.gds
 
-# Pictures of the drawn pair and core for the README
+# Pictures of the drawn pair and cores for the README
 layout-plot: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=$(LAYOUT_DIR)/spemux_pair.gds \
 		-rd png=doc/spemux_pair.png -rd lyp=$(KIT_LAYERS)
 	klayout -zz -r scripts/layout_png.py -rd gds=$(LAYOUT_DIR)/spemux_core.gds \
 		-rd png=doc/spemux_core.png -rd lyp=$(KIT_LAYERS) -rd size=1000x390
+	klayout -zz -r scripts/layout_png.py -rd gds=$(LAYOUT_DIR)/spemux_core16.gds \
+		-rd png=doc/spemux_core16.png -rd lyp=$(KIT_LAYERS) -rd size=1600x350
 
 # Run the model bench at the three corners, outside sign-off
 # signoff sim judges every row of the bench at each corner it is given, so

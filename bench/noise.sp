@@ -10,6 +10,10 @@ Spemux held noise estimate
 .include bench/spemux_wires.inc
 .include bench/spemux_read_loop.inc
 
+* cell bias, and the line with its idle cells
+xcellbias boostdrv vss flipunused biasport vdd vss spemux_cell_bias
+xline line vcm vdd vss spemux_line_of_cell
+
 * supplies and reference
 vvdd vdd 0 {vdd}
 vvss vss 0 0

@@ -1,13 +1,5 @@
 * Spemux frame fixture
-
-* supply ramp
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-
-* reference and bias with their source impedances
-vvcm vcm_source 0 0.7
-rvcm vcm_source vcm 100
-ibias vdd ibias 10u
-ribias vdd ibias 10meg
+.include spemux_drivers.inc
 
 * inputs from 10 kOhm taps
 rsrc0 src0 in0 10k
@@ -18,14 +10,6 @@ rsrc4 src4 in4 10k
 rsrc5 src5 in5 10k
 rsrc6 src6 in6 10k
 rsrc7 src7 in7 10k
-
-* clock, 50 ns HOLD pulses and the power-on RESET, from 50 Ohm drivers
-vclk clk_source 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2-tedge} {period})
-vhold hold_source 0 pulse(0 {vdd} {thold} {tedge} {tedge} 50n {hold_spacing})
-vreset reset_source 0 pwl(0 0 {tramp} {vdd} {treset} {vdd} {treset+tedge} 0)
-rclk clk_source clk 50
-rhold hold_source hold 50
-rreset reset_source reset 50
 
 * core, sequencer and the ADC's 2 pF sampling capacitor
 xcore in0 in1 in2 in3 in4 in5 in6 in7 vcm ibias out clk hold reset busy first

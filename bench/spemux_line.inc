@@ -35,3 +35,20 @@ xidle6 line vcm vdd vss spemux_idle_cell
 cwires line vss 40f
 xadc line vss cap_cmim w=36.47u l=36.47u
 .ends spemux_line_of_pair
+
+* line and ADC seen by one cell of the sixteen-channel core
+* Eight more idle cells hang on the line, which runs about 1 mm along eight
+* tiles. Its wiring is about twice the eight-channel core's extracted 133 fF,
+* so 210 fF is added to the 40 fF above.
+.subckt spemux_line16_of_cell line vcm vdd vss
+xeight line vcm vdd vss spemux_line_of_cell
+xidle8 line vcm vdd vss spemux_idle_cell
+xidle9 line vcm vdd vss spemux_idle_cell
+xidle10 line vcm vdd vss spemux_idle_cell
+xidle11 line vcm vdd vss spemux_idle_cell
+xidle12 line vcm vdd vss spemux_idle_cell
+xidle13 line vcm vdd vss spemux_idle_cell
+xidle14 line vcm vdd vss spemux_idle_cell
+xidle15 line vcm vdd vss spemux_idle_cell
+cwires16 line vss 210f
+.ends spemux_line16_of_cell

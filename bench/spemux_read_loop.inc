@@ -1,13 +1,14 @@
 * Spemux read loop of one cell
 
-* The bench supplies vdd, vss and vcm, and places the amplifier between vcm,
-* inn, aout and cellbias. The switch gates start in read.
+* The bench supplies vdd, vss and vcm, places the amplifier between vcm,
+* inn, aout and cellbias, the cell's bias (xcellbias, from boostdrv into
+* biasport) and the line with its idle cells (xline). The switch gates start
+* in read.
 
 * bias of the cell
 * The boost source starts high, so the read loop runs at full current.
 vboost boostsrc vss {vdd}
 rboost boostsrc boostdrv 500
-xcellbias boostdrv vss flipunused biasport vdd vss spemux_cell_bias
 vbias biasport cellbias 0
 
 * hold capacitor, as in spemux_cell
@@ -46,8 +47,7 @@ rin insrc in 10k
 rheld sum held 10meg noisy=0
 vheld sig held dc -0.15
 
-* idle cells, line wiring and the ADC
+* load of the idle follower
 * The idle follower drives no line, so rline stands in for the cell that
 * would. It is left open in the other configurations.
-xline line vcm vdd vss spemux_line_of_cell
 rline line vcm 1t noisy=0

@@ -9,6 +9,13 @@ export PLATFORM    = ihp-sg13g2
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/spemux_sequencer.sv
 export SDC_FILE      = $(FLOW_DIR)/spemux_sequencer.sdc
 
+# Slot count, 8 or 16
+# The SDC and the timing script read it from the environment too.
+export SEQUENCER_SLOTS ?= 8
+ifneq ($(SEQUENCER_SLOTS),8)
+export VERILOG_TOP_PARAMS = SLOTS $(SEQUENCER_SLOTS)
+endif
+
 # Corners
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

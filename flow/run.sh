@@ -6,8 +6,28 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
 
+# Read the slot count, 8 or 16
+# The count reaches the flow, the SDC and the timing script through the
+# environment, and each count has its own default run folder.
+slots=8
+if [[ ${1:-} == --slots ]]; then
+    slots=${2:?--slots needs a count}
+    shift 2
+fi
+if [[ $slots != 8 && $slots != 16 ]]; then
+    echo "flow: the sequencer has 8 or 16 slots, not $slots" >&2
+    exit 1
+fi
+export SEQUENCER_SLOTS=$slots
+label=""
+default_dir=build/flow
+if (( slots != 8 )); then
+    label=" of the $slots-slot sequencer"
+    default_dir=build/flow$slots
+fi
+
 # Prepare the run folder
-run_dir=${1:-${SIGNOFF_DIR:-build/flow}}
+run_dir=${1:-${SIGNOFF_DIR:-$default_dir}}
 mkdir -p "$run_dir"
 run_dir=$(cd "$run_dir" && pwd)
 design=ihp-sg13g2/spemux_sequencer
@@ -19,7 +39,7 @@ reports=$run_dir/reports/$design/base
 logs=$run_dir/logs/$design/base
 
 # Run the stock flow on two cores
-echo "flow: OpenROAD flow in $run_dir, log in $run_dir/flow.log"
+echo "flow: OpenROAD flow$label in $run_dir, log in $run_dir/flow.log"
 start=$(date +%s)
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run_dir" NUM_CORES=2 2>&1 \
         | tee "$run_dir/flow.log" | sed -u -n 's/^Running \(.*\), stage \(.*\)/flow: stage \2 (\1)/p'; then

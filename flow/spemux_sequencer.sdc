@@ -3,8 +3,14 @@
 set clk_period 400
 set half_period [expr {$clk_period / 2.0}]
 
-# A frame takes at most 2.8 us, and HOLD follows at least 400 ns of tracking
-set hold_period 3200
+# Slot count, 8 unless the flow is run for 16
+set slots 8
+if {[info exists ::env(SEQUENCER_SLOTS)]} { set slots $::env(SEQUENCER_SLOTS) }
+if {$slots != 8 && $slots != 16} { error "the sequencer has 8 or 16 slots, not $slots" }
+
+# A frame takes at most three periods and the slots, and HOLD follows at
+# least 400 ns of tracking (3.2 us for 8 slots, 4.8 us for 16)
+set hold_period [expr {(4 + $slots / 2) * $clk_period}]
 
 # Each output must follow its clock edge within this time, which leaves the
 # output buffer its share of the 3 ns from CLK to the switches
@@ -55,9 +61,9 @@ set_output_delay -clock hold -fall -min 0.0 $sample_port
 set_output_delay -clock hold -rise -max [expr {$hold_period - $edge_budget}] $busy_port
 set_output_delay -clock hold -rise -min 0.0 $busy_port
 
-# The CLK edge that ends slot 7 returns both through frame_clear and held's
-# clear arc, which the timer follows only when preset and clear arcs are
-# enabled, as the flow's timing script does. The return is held to the
+# The CLK edge that ends the last slot returns both through frame_clear and
+# held's clear arc, which the timer follows only when preset and clear arcs
+# are enabled, as the flow's timing script does. The return is held to the
 # crossing bound, not the edge budget, because it passes the frame clear
 # and the cells then track for at least 400 ns before the next HOLD edge.
 foreach {edge port} [list -rise $sample_port -fall $busy_port] {
@@ -105,8 +111,8 @@ set_max_delay $crossing_bound -ignore_clock_latency -from $held_flop -to $sync_i
 set_false_path -hold -from $held_flop -to $sync_input
 
 # frame_clear comes from CLK flops and clears held, whose clock is HOLD. The
-# bound keeps the release, on the falling edge after slot 7, well inside
-# the 400 ns of tracking that come before the next HOLD.
+# bound keeps the release, on the falling edge after the last slot, well
+# inside the 400 ns of tracking that come before the next HOLD.
 set_max_delay $crossing_bound -ignore_clock_latency -from [get_clocks clk] -to $held_clear
 
 # No HOLD edge meets the release in that time, so removal does not apply

@@ -166,7 +166,12 @@ proc add_gating_checks {} {
     }
 
     # Refuse a netlist where some read enable escaped the search
-    foreach index {0 1 2 3 4 5 6 7} {
+    set slots 8
+    if {[info exists ::env(SEQUENCER_SLOTS)]} { set slots $::env(SEQUENCER_SLOTS) }
+    if {[llength [get_ports read*]] != $slots} {
+        error "the block has [llength [get_ports read*]] read ports, not $slots"
+    }
+    for {set index 0} {$index < $slots} {incr index} {
         if {"read\[$index\]" ni $ports} { error "no gating check reaches read\[$index\]" }
     }
     return $enables
@@ -193,7 +198,7 @@ report_checks -to $enables -path_delay min_max -group_path_count 100 -endpoint_p
 
 # Time the end-of-frame clear
 # OpenSTA follows clear arcs only when told to. With them, the CLK edge that
-# ends slot 7 reaches sample and busy through frame_clear and held.
+# ends the last slot reaches sample and busy through frame_clear and held.
 set sta_preset_clear_arcs_enabled 1
 set clk_flops [all_registers -clock clk]
 set hold_ports [get_ports {sample busy}]

@@ -47,17 +47,22 @@ proc core_block_pin {block name x y mirrored} {
     return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
-proc spemux_core_draw {} {
+# Draw a core of a number of pair tiles over the bias strip that feeds them
+# The strip's cell is drawn by the procedure of its name with _draw added,
+# which must place output k under cell k.
+proc spemux_core_draw {{name spemux_core} {tiles 4} {bias_cell spemux_bias}} {
     set pair [spemux_pair_draw]
-    set bias [spemux_bias_draw]
+    set bias [${bias_cell}_draw]
     set column [spemux_column_draw]
     set control [spemux_control_draw]
 
-    load spemux_core -silent
+    load $name -silent
     units microns
     set margin [core_margin]
     set tile [pair_width]
-    set row_end [expr {$margin + 4 * $tile}]
+    set cells [expr {2 * $tiles}]
+    set row_end [expr {$margin + $tiles * $tile}]
+    set pitch 1.3
 
     # Stack the rows from the logic edge up
     # The columns face the sequencer, the bias strip feeds the cells from
@@ -66,17 +71,17 @@ proc spemux_core_draw {} {
     set bias_y [expr {$column_top + 3.0}]
     set bias_top [expr {$bias_y + [dict get $bias height]}]
     set input_y [expr {$bias_top + 2.5}]
-    set pair_y [expr {$input_y + 12.0}]
+    set pair_y [expr {$input_y + 1.6 + $pitch * $cells}]
     set pair_top [expr {$pair_y + [dict get $pair height]}]
     set control_x [expr {$row_end + 2.0}]
     set control_end [expr {$control_x + [dict get $control width]}]
 
     # Place the pairs, the bias strip, the columns and the shared logic
-    for {set index 0} {$index < 4} {incr index} {
+    for {set index 0} {$index < $tiles} {incr index} {
         pair_place spemux_pair xpair$index [expr {$margin + $index * $tile}] $pair_y 0
     }
-    pair_place spemux_bias xbias $margin $bias_y 0
-    for {set cell 0} {$cell < 8} {incr cell} {
+    pair_place $bias_cell xbias $margin $bias_y 0
+    for {set cell 0} {$cell < $cells} {incr cell} {
         pair_place spemux_column xcolumn$cell [core_x $cell 0] 0 [expr {$cell % 2}]
     }
     pair_place spemux_control xcontrol $control_x 0 0
@@ -84,7 +89,7 @@ proc spemux_core_draw {} {
     # Join each column to the bias strip and the bias strip to its cell
     # The bias riser passes the input channel on Metal2, under the inputs'
     # Metal3 tracks.
-    for {set cell 0} {$cell < 8} {incr cell} {
+    for {set cell 0} {$cell < $cells} {incr cell} {
         core_riser m2 [core_x $cell 30.0] [expr {$column_top - 0.5}] [expr {$bias_y + 0.5}] 0.3
         core_riser m2 [core_x $cell 1.5] [expr {$column_top - 0.5}] [expr {$pair_y + 1.0}] 0.4
         core_label boost$cell m2 {*}[lrange [core_block_pin $bias boost$cell $margin $bias_y 0] 1 end]
@@ -94,7 +99,7 @@ proc spemux_core_draw {} {
 
     # Carry read and flip from each column up to its cell on Metal4
     # They cross the bias strip, which has no Metal4, and the input channel.
-    for {set cell 0} {$cell < 8} {incr cell} {
+    for {set cell 0} {$cell < $cells} {incr cell} {
         foreach {name x} {read 55.5 flip 57.5} {
             core_riser m4 [core_x $cell $x] [expr {$column_top - 0.5}] [expr {$pair_y + 0.5}] 0.6
             set centre [core_x $cell $x]
@@ -108,13 +113,12 @@ proc spemux_core_draw {} {
     # carries the same wiring whichever cell it feeds. Inputs take one Metal3
     # track each, cell 0 lowest, and a riser crosses only the tracks above it.
     set inputs {}
-    set pitch 1.3
-    for {set track 0} {$track <= 8} {incr track} {
+    for {set track 0} {$track <= $cells} {incr track} {
         set y [expr {$input_y + 0.5 + $pitch * $track}]
         ota_rect m3 2.0 [expr {$y - 0.15}] $row_end [expr {$y + 0.15}]
         ota_stack 3.0 $y 3 4
     }
-    for {set cell 0} {$cell < 8} {incr cell} {
+    for {set cell 0} {$cell < $cells} {incr cell} {
         set y [expr {$input_y + 0.5 + $pitch * ($cell + 0.5)}]
         set x [core_x $cell 53.5]
         ota_rect m3 0 [expr {$y - 0.2}] $row_end [expr {$y + 0.2}]
@@ -192,7 +196,7 @@ proc spemux_core_draw {} {
         lassign [core_block_pin $control $name $control_x 0 0] layer x1 y1 x2 y2
         dict set ports $name [list $layer $x1 0 $x2 [expr {min($y2, 0.6)}]]
     }
-    for {set cell 0} {$cell < 8} {incr cell} {
+    for {set cell 0} {$cell < $cells} {incr cell} {
         foreach name {read_logic boost_logic} {
             lassign [core_block_pin $column $name [core_x $cell 0] 0 [expr {$cell % 2}]] layer x1 y1 x2 y2
             dict set ports $name$cell [list $layer $x1 0 $x2 [expr {min($y2, 0.6)}]]
@@ -200,11 +204,18 @@ proc spemux_core_draw {} {
     }
     dict set ports vdd [list m4 6.0 0 8.0 2.0]
     dict set ports vss [list m4 2.0 0 4.0 2.0]
-    set order {in0 in1 in2 in3 in4 in5 in6 in7 vcm ibias out clk hold reset busy first
+    set order {}
+    for {set cell 0} {$cell < $cells} {incr cell} {
+        lappend order in$cell
+    }
+    lappend order vcm ibias out clk hold reset busy first \
         clk_logic hold_logic reset_logic sample_logic busy_logic first_logic
-        read_logic0 read_logic1 read_logic2 read_logic3 read_logic4 read_logic5 read_logic6 read_logic7
-        boost_logic0 boost_logic1 boost_logic2 boost_logic3 boost_logic4 boost_logic5 boost_logic6 boost_logic7
-        vdd vss}
+    foreach name {read_logic boost_logic} {
+        for {set cell 0} {$cell < $cells} {incr cell} {
+            lappend order $name$cell
+        }
+    }
+    lappend order vdd vss
     set index 1
     foreach name $order {
         ota_pin $name $index {*}[dict get $ports $name]
@@ -236,16 +247,23 @@ proc core_magic_drc {cell} {
     }
 }
 
-# Draw the core and write its GDS and LEF into the working folder
+# Draw a core and write its GDS and LEF into the working folder
 # Only one GDS is written, because Magic leaves the pSD out of the rppd cell
 # in every later GDS of the session.
-set core [spemux_core_draw]
-puts "spemux_core: [dict get $core width] um by [dict get $core height] um"
-core_magic_drc spemux_pair
-load spemux_core
-gds write spemux_core.gds
-puts "spemux_core: wrote spemux_core.gds"
-select top cell
-lef write spemux_core -hide -toplayer
-puts "spemux_core: wrote spemux_core.lef"
-quit -noprompt
+proc core_write {name tiles bias_cell} {
+    set core [spemux_core_draw $name $tiles $bias_cell]
+    puts "$name: [dict get $core width] um by [dict get $core height] um"
+    core_magic_drc spemux_pair
+    load $name
+    gds write $name.gds
+    puts "$name: wrote $name.gds"
+    select top cell
+    lef write $name -hide -toplayer
+    puts "$name: wrote $name.lef"
+}
+
+# Draw the eight-channel core, unless a larger core's script reads this one
+if {![info exists core_procedures_only]} {
+    core_write spemux_core 4 spemux_bias
+    quit -noprompt
+}

@@ -5,6 +5,7 @@
 `include "spemux_model_fit.svh"
 
 module spemux_model #(
+    parameter int  CHANNELS             = 8,
     parameter real VCM                  = 0.70,
     parameter real OFFSET_V             = `SPEMUX_OFFSET_V,
     parameter real LEVEL_LOW_V          = `SPEMUX_LEVEL_LOW_V,
@@ -32,21 +33,35 @@ module spemux_model #(
     parameter real PRESET_NS            = `SPEMUX_PRESET_NS,
     parameter real DROOP_V_PER_NS       = `SPEMUX_DROOP_V_PER_NS
 ) (
-    input  real        in0,
-    input  real        in1,
-    input  real        in2,
-    input  real        in3,
-    input  real        in4,
-    input  real        in5,
-    input  real        in6,
-    input  real        in7,
-    input  logic       sample,
-    input  logic [7:0] read,
-    output real        out,
-    output logic       driven
+    input  real                 in0,
+    input  real                 in1,
+    input  real                 in2,
+    input  real                 in3,
+    input  real                 in4,
+    input  real                 in5,
+    input  real                 in6,
+    input  real                 in7,
+    // Unused at eight channels
+    input  real                 in8  = 0.0,
+    input  real                 in9  = 0.0,
+    input  real                 in10 = 0.0,
+    input  real                 in11 = 0.0,
+    input  real                 in12 = 0.0,
+    input  real                 in13 = 0.0,
+    input  real                 in14 = 0.0,
+    input  real                 in15 = 0.0,
+    input  logic                sample,
+    input  logic [CHANNELS-1:0] read,
+    output real                 out,
+    output logic                driven
 );
 
-    real     held_v [8];
+    // Refuse a channel count that the core does not have
+    if (CHANNELS != 8 && CHANNELS != 16) begin : channel_count
+        $error("spemux_model takes 8 or 16 channels");
+    end
+
+    real     held_v [CHANNELS];
     realtime sample_time = 0.0;
 
     // Line state: the slot being read, and where its segment started
@@ -149,17 +164,32 @@ module spemux_model #(
                + DROOP_V_PER_NS * (t - flip_time);
     endfunction
 
+    function automatic real input_v(input int k);
+        case (k)
+            0:       return in0;
+            1:       return in1;
+            2:       return in2;
+            3:       return in3;
+            4:       return in4;
+            5:       return in5;
+            6:       return in6;
+            7:       return in7;
+            8:       return in8;
+            9:       return in9;
+            10:      return in10;
+            11:      return in11;
+            12:      return in12;
+            13:      return in13;
+            14:      return in14;
+            default: return in15;
+        endcase
+    endfunction
+
     // Sample every input on the falling edge of sample
     always @(negedge sample) begin
         sample_time = $realtime;
-        held_v[0] = sampled(0, in0, in1);
-        held_v[1] = sampled(1, in1, in0);
-        held_v[2] = sampled(2, in2, in3);
-        held_v[3] = sampled(3, in3, in2);
-        held_v[4] = sampled(4, in4, in5);
-        held_v[5] = sampled(5, in5, in4);
-        held_v[6] = sampled(6, in6, in7);
-        held_v[7] = sampled(7, in7, in6);
+        for (int k = 0; k < CHANNELS; k++)
+            held_v[k] = sampled(k, input_v(k), input_v(k ^ 1));
     end
 
     // Start or end a slot on a change of the read enables
@@ -171,7 +201,7 @@ module spemux_model #(
 
         now_v     = line_at($realtime);
         next_slot = -1;
-        for (int k = 0; k < 8; k++)
+        for (int k = 0; k < CHANNELS; k++)
             if (read[k] && k != slot) next_slot = k;
         if (next_slot >= 0) begin
             slot         = next_slot;
@@ -179,7 +209,7 @@ module spemux_model #(
             slot_from_v  = now_v;
             preset_end_v = approach(now_v, VCM + OFFSET_V, PRESET_NS,
                                     PRESET_RISE_V_PER_NS, PRESET_FALL_V_PER_NS);
-        end else if (read == 8'b0) begin
+        end else if (read == '0) begin
             slot       = -1;
             floating_v = now_v;
         end

@@ -4,7 +4,25 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-build=${1:-build/icarus}
+
+# Read the slot count, 8 or 16
+slots=8
+if [[ ${1:-} == --slots ]]; then
+    slots=${2:?--slots needs a count}
+    shift 2
+fi
+if [[ $slots != 8 && $slots != 16 ]]; then
+    echo "logic_bench.sh: the sequencer has 8 or 16 slots, not $slots" >&2
+    exit 1
+fi
+label=""
+default_build=build/icarus
+if (( slots != 8 )); then
+    label=" with $slots slots"
+    default_build=build/icarus$slots
+fi
+
+build=${1:-$default_build}
 mkdir -p "$build"
 build=$(cd "$build" && pwd)
 cd "$root"
@@ -14,11 +32,13 @@ periods=(400 200)
 
 # Build both benches at each CLK period
 for period in "${periods[@]}"; do
-    echo "iverilog tests/rtl/spemux_sequencer_tb.sv at a $period ns CLK period into $build"
-    iverilog -g2012 -Wall -P "spemux_sequencer_tb.PERIOD=$period.0" -o "$build/spemux_sequencer_tb_$period.vvp" \
+    echo "iverilog tests/rtl/spemux_sequencer_tb.sv at a $period ns CLK period$label into $build"
+    iverilog -g2012 -Wall -P "spemux_sequencer_tb.PERIOD=$period.0" -P "spemux_sequencer_tb.SLOTS=$slots" \
+        -o "$build/spemux_sequencer_tb_$period.vvp" \
         rtl/spemux_sequencer.sv tests/rtl/spemux_sequencer_tb.sv
-    echo "iverilog tests/rtl/spemux_logic_tb.sv at a $period ns CLK period into $build"
-    iverilog -g2012 -Wall -I model -P "spemux_logic_tb.PERIOD=$period.0" -o "$build/spemux_logic_tb_$period.vvp" \
+    echo "iverilog tests/rtl/spemux_logic_tb.sv at a $period ns CLK period$label into $build"
+    iverilog -g2012 -Wall -I model -P "spemux_logic_tb.PERIOD=$period.0" -P "spemux_logic_tb.SLOTS=$slots" \
+        -o "$build/spemux_logic_tb_$period.vvp" \
         rtl/spemux_sequencer.sv model/spemux_model.sv tests/rtl/spemux_logic_tb.sv
 done
 
@@ -65,7 +85,7 @@ for period in "${periods[@]}"; do
 
     logic_failures=$((logic_failures + spread_failures))
 
-    echo "CLK period $period ns: sequencer test $sequencer_failures failures and $sequencer_unknown unknown outputs," \
+    echo "CLK period $period ns$label: sequencer test $sequencer_failures failures and $sequencer_unknown unknown outputs," \
         "$outside_failures failures outside the pin rules; logic bench $logic_failures failures and $logic_unknown unknown outputs"
     sequencer_total=$((sequencer_total + sequencer_failures))
     outside_total=$((outside_total + outside_failures))

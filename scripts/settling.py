@@ -27,8 +27,8 @@ def settle_time(time, values, begin, end, final, band=1e-3, guard=1e-9):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - begin)
 
 
-def measure(table, vdd, settle_fraction, judged=None):
-    judged = list(range(slots.SLOTS)) if judged is None else judged
+def measure(table, vdd, settle_fraction, judged=None, count=slots.SLOTS):
+    judged = list(range(count)) if judged is None else judged
     starts, period = slots.slot_starts(table, vdd, slots=max(judged) + 1)
     time = table["time"]
 
@@ -73,9 +73,9 @@ def presets(table, starts, vdd, judged):
     return found
 
 
-def enables(path):
+def enables(path, count=slots.SLOTS):
     """The read and flip columns, where the file holds every one of them."""
-    wanted = [f"{name}{slot}" for name in ("read", "flip") for slot in range(slots.SLOTS)]
+    wanted = [f"{name}{slot}" for name in ("read", "flip") for slot in range(count)]
     try:
         with open(path) as stream:
             names = stream.readline().lower().split()
@@ -96,31 +96,36 @@ def history(found, window=0.01):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file with time, out, clk, first, sample and src0 to src7, "
-                        "and read0 to read7 with flip0 to flip7 for the preset")
+    parser.add_argument("data", nargs="?", help="wrdata file with time, out, clk, first, sample and a src column for "
+                        "each slot, and a read and a flip column for each slot for the preset")
     parser.add_argument("--vdd", help="supply in volts (default: SIGNOFF_VDD)")
     parser.add_argument("--settle-fraction", type=float, default=0.75,
                         help="point of the slot where settling is judged (150 ns of a 200 ns slot)")
     parser.add_argument("--run-file", default="frame.dat", help="name of the wrdata file in signoff's run folder (default: frame.dat)")
     parser.add_argument("--slots", help="comma-separated slots to judge, for a waveform that ends early (default: all)")
+    parser.add_argument("--frame-slots", type=int, default=slots.SLOTS,
+                        help=f"slots in a frame, 8 or 16 for the cores (default: {slots.SLOTS})")
     arguments = parser.parse_args()
     try:
         data = arguments.data or slots.run_file(arguments.run_file)
         vdd = slots.setting(arguments.vdd, "SIGNOFF_VDD", "supply")
         if not 0 < arguments.settle_fraction < 1:
             raise slots.MeasureError("the settling point must lie inside the slot")
+        count = arguments.frame_slots
+        if count < 1:
+            raise slots.MeasureError("a frame holds at least one slot")
         judged = None
         if arguments.slots:
             try:
                 judged = sorted({int(text) for text in arguments.slots.split(",")})
             except ValueError:
                 raise slots.MeasureError(f"slots {arguments.slots!r} are not whole numbers") from None
-            if judged[0] < 0 or judged[-1] >= slots.SLOTS:
-                raise slots.MeasureError(f"slots run from 0 to {slots.SLOTS - 1}")
-        columns = ["out", "clk", "first", "sample", *(f"src{slot}" for slot in range(slots.SLOTS))]
-        table = slots.read_table(data, columns + enables(data))
-        print(f"settling: {len(table['time'])} points from {data}")
-        result = measure(table, vdd, arguments.settle_fraction, judged)
+            if judged[0] < 0 or judged[-1] >= count:
+                raise slots.MeasureError(f"slots run from 0 to {count - 1}")
+        columns = ["out", "clk", "first", "sample", *(f"src{slot}" for slot in range(count))]
+        table = slots.read_table(data, columns + enables(data, count))
+        print(f"settling: {len(table['time'])} points from {data}, {count} slots a frame")
+        result = measure(table, vdd, arguments.settle_fraction, judged, count)
     except slots.MeasureError as error:
         slots.fail("settling", error)
 

@@ -166,3 +166,36 @@ def test_wrong_slots_refused(tmp_path, script, slots):
     data = frames.write(tmp_path / "frame.dat", frames.frame(spec))
     code, found, errors = script("settling.py", data, "--vdd", spec["vdd"], "--slots", slots)
     assert code == 2 and not found, errors
+
+
+def test_sixteen_slot_known_answer(tmp_path, script):
+    spec = frames.case("frame16_preset.json")
+    data = frames.write(tmp_path / "frame16.dat", with_enables(spec, frames.frame(spec)))
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"], "--frame-slots", 16)
+    assert code == 0, errors
+    for figure, value in spec["expect"].items():
+        assert found[figure] == pytest.approx(value, abs=0.02), figure
+    for slot, preset in enumerate(spec["presets_ns"]):
+        assert found[f"slot{slot}_preset_ns"] == pytest.approx(preset, abs=0.02)
+
+
+def test_sixteen_slot_flip_that_never_rises_fails(tmp_path, script):
+    spec = frames.case("frame16_preset.json")
+    table = with_enables(spec, frames.frame(spec))
+    table["flip14"] = np.zeros_like(table["time"])
+    data = frames.write(tmp_path / "frame16.dat", table)
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"], "--frame-slots", 16)
+    assert code != 0 and "flip14 does not rise in slot 14" in errors
+    assert not found
+
+
+def test_sixteen_slot_frame_cut_after_slot_seven_fails(tmp_path, script):
+    spec = frames.case("frame16_preset.json")
+    table = with_enables(spec, frames.frame(spec))
+    period = 1e-6 / spec["clk_mhz"]
+    end = spec["sample_at_ns"] * 1e-9 + spec["periods_to_slot0"] * period + 4.5 * period
+    kept = table["time"] <= end
+    data = frames.write(tmp_path / "frame16.dat", {name: values[kept] for name, values in table.items()})
+    code, found, errors = script("settling.py", data, "--vdd", spec["vdd"], "--frame-slots", 16)
+    assert code != 0 and "slot 15" in errors
+    assert not found

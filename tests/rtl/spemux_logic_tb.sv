@@ -3,31 +3,41 @@
 `timescale 1ns / 1ps
 
 module spemux_logic_tb #(
-    parameter real PERIOD = 400.0
+    parameter real PERIOD = 400.0,
+    parameter int  SLOTS  = 8
 );
 
     localparam real SLOT       = PERIOD / 2;
-    localparam real SPACING    = 8 * PERIOD;
-    localparam real HELD_NS    = 7 * PERIOD;
+    localparam real HELD_NS    = (3 + SLOTS / 2) * PERIOD;
     localparam real LOW_V      = 0.15;
     localparam real HIGH_V     = 0.95;
-    localparam real DRIFT_V    = 0.025;
-    localparam real RAMP_NS    = 1250.0;
     localparam real MARGIN_V   = 100e-6;
 
-    logic       clk   = 1'b0;
-    logic       hold  = 1'b0;
-    logic       reset = 1'b0;
-    logic       sample;
-    logic [7:0] read;
-    logic       busy;
-    logic       first;
-    logic [7:0] boost;
-    real        level [8];
-    real        out;
-    logic       driven;
+    // Minimum HOLD spacing
+    // Sixteen slots keep the 400 ns of tracking at either CLK rate (4.8 us at
+    // 2.5 MHz, 2.6 us at 5 MHz). Eight slots keep eight periods.
+    localparam real SPACING = SLOTS == 16 ? 3 * PERIOD + SLOTS * SLOT + 400.0 : 8 * PERIOD;
 
-    spemux_sequencer sequencer (
+    // Input triangles at 0.08 V/us
+    // Sixteen centres share the range, so their triangles are five times
+    // smaller and faster, which keeps the closest channels more than ten
+    // tolerances apart.
+    localparam real DRIFT_V = SLOTS == 16 ? 0.005 : 0.025;
+    localparam real RAMP_NS = SLOTS == 16 ? 250.0 : 1250.0;
+
+    logic             clk   = 1'b0;
+    logic             hold  = 1'b0;
+    logic             reset = 1'b0;
+    logic             sample;
+    logic [SLOTS-1:0] read;
+    logic             busy;
+    logic             first;
+    logic [SLOTS-1:0] boost;
+    real              level [16];
+    real              out;
+    logic             driven;
+
+    spemux_sequencer #(.SLOTS(SLOTS)) sequencer (
         .clk    (clk),
         .hold   (hold),
         .reset  (reset),
@@ -38,7 +48,7 @@ module spemux_logic_tb #(
         .boost  (boost)
     );
 
-    spemux_model model (
+    spemux_model #(.CHANNELS(SLOTS)) model (
         .in0    (level[0]),
         .in1    (level[1]),
         .in2    (level[2]),
@@ -47,6 +57,14 @@ module spemux_logic_tb #(
         .in5    (level[5]),
         .in6    (level[6]),
         .in7    (level[7]),
+        .in8    (level[8]),
+        .in9    (level[9]),
+        .in10   (level[10]),
+        .in11   (level[11]),
+        .in12   (level[12]),
+        .in13   (level[13]),
+        .in14   (level[14]),
+        .in15   (level[15]),
         .sample (sample),
         .read   (read),
         .out    (out),
@@ -76,27 +94,28 @@ module spemux_logic_tb #(
     endfunction
 
     // Input levels
-    // Each frame deals the eight centres to the channels in a new order, so
-    // every channel moves between frames. Inside a frame each input follows
-    // its own triangle at 0.08 V/us, so a cell that samples at the wrong
-    // time is off by about 0.08 mV per nanosecond of error.
+    // Each frame deals the centres to the channels in a new order, so every
+    // channel moves between frames. Inside a frame each input follows its
+    // own triangle at 0.08 V/us, so a cell that samples at the wrong time is
+    // off by about 0.08 mV per nanosecond of error. Inputs above the slot
+    // count stay at zero.
     int pattern = 0;
 
     function automatic real centre(input int index);
-        return LOW_V + DRIFT_V + index * (HIGH_V - LOW_V - 2 * DRIFT_V) / 7;
+        return LOW_V + DRIFT_V + index * (HIGH_V - LOW_V - 2 * DRIFT_V) / (SLOTS - 1);
     endfunction
 
     function automatic real level_at(input int channel, input realtime t);
         real phase;
 
-        phase = (t + channel * RAMP_NS / 8) / RAMP_NS;
+        phase = (t + channel * RAMP_NS / SLOTS) / RAMP_NS;
         phase = phase - $floor(phase);
-        return centre((3 * channel + pattern) % 8)
+        return centre((3 * channel + pattern) % SLOTS)
                + DRIFT_V * (phase < 0.5 ? 4 * phase - 1 : 3 - 4 * phase);
     endfunction
 
     task automatic refresh_levels;
-        for (int k = 0; k < 8; k++)
+        for (int k = 0; k < SLOTS; k++)
             level[k] = level_at(k, $realtime);
     endtask
 
@@ -114,7 +133,7 @@ module spemux_logic_tb #(
     // Record the sampling instant
     // The levels are refreshed here, in the active region of the HOLD edge,
     // so the cells see the values of that instant when sample falls.
-    real     expected_v [8];
+    real     expected_v [SLOTS];
     realtime sampling_time;
     bit      sampling_pending = 1'b0;
 
@@ -209,16 +228,16 @@ module spemux_logic_tb #(
     // This check runs without delay, so an enable that opens again for zero
     // time is seen. In the cells that pulse would put a second amplifier on
     // the line for a flop delay.
-    logic [7:0] previous_read = 8'b0;
-    int         slots_opened  = 0;
-    logic [7:0] opened        = 8'b0;
-    realtime    read_fall_time [8];
-    realtime    boost_rise_time [8];
-    realtime    boost_fall_time [8];
+    logic [SLOTS-1:0] previous_read = '0;
+    int               slots_opened  = 0;
+    logic [SLOTS-1:0] opened        = '0;
+    realtime          read_fall_time [SLOTS];
+    realtime          boost_rise_time [SLOTS];
+    realtime          boost_fall_time [SLOTS];
 
     always @(read) begin
         if (reset_applied)
-            for (int k = 0; k < 8; k++) begin
+            for (int k = 0; k < SLOTS; k++) begin
                 if (read[k] === 1'b1 && previous_read[k] !== 1'b1) begin
                     slots_opened++;
                     check(!opened[k], $sformatf("read(%0d) opened twice in one frame", k));
@@ -236,14 +255,14 @@ module spemux_logic_tb #(
     // Watch the full-current enables at every step
     // Each enable comes from a slot flop, and the flops of one edge change
     // together, so a third enable is never high even for zero time.
-    logic [7:0] previous_boost = 8'b0;
-    int         boosts_raised  = 0;
-    logic [7:0] boosted        = 8'b0;
+    logic [SLOTS-1:0] previous_boost = '0;
+    int               boosts_raised  = 0;
+    logic [SLOTS-1:0] boosted        = '0;
 
     always @(boost) begin
         if (reset_applied) begin
             check($countones(boost) <= 2, $sformatf("boost enables %b high together", boost));
-            for (int k = 0; k < 8; k++) begin
+            for (int k = 0; k < SLOTS; k++) begin
                 if (boost[k] === 1'b1 && previous_boost[k] !== 1'b1) begin
                     boosts_raised++;
                     check(!boosted[k], $sformatf("boost(%0d) rose twice in one frame", k));
@@ -265,22 +284,22 @@ module spemux_logic_tb #(
     // opens, which for k above 0 is the edge that opens slot k-1, and must
     // fall with read(k). The two vectors change in separate steps of one
     // edge, so these checks wait 1 ps for both.
-    logic [7:0] settled_read  = 8'b0;
-    logic [7:0] settled_boost = 8'b0;
+    logic [SLOTS-1:0] settled_read  = '0;
+    logic [SLOTS-1:0] settled_boost = '0;
 
     always @(read or boost or sample)
         if (reset_applied) begin
             #0.001;
-            check((read & ~boost) === 8'b0, $sformatf("read %b with boost %b reads a cell at idle current", read, boost));
-            check(!(sample === 1'b1 && boost !== 8'b0), "a boost enable is high while the cells track");
-            check($countones(boost) < 2 || (boost & (boost >> 1)) != 8'b0,
+            check((read & ~boost) === '0, $sformatf("read %b with boost %b reads a cell at idle current", read, boost));
+            check(!(sample === 1'b1 && boost !== '0), "a boost enable is high while the cells track");
+            check($countones(boost) < 2 || (boost & (boost >> 1)) != '0,
                   $sformatf("boost enables %b of cells that are not neighbours", boost));
-            for (int k = 0; k < 8; k++) begin
+            for (int k = 0; k < SLOTS; k++) begin
                 if (settled_boost[k] !== 1'b1 && boost[k] === 1'b1) begin
                     check(k % 2 == 0 ? clk === 1'b0 : clk === 1'b1,
                           $sformatf("boost(%0d) rose on the wrong CLK edge", k));
                     if (k == 0)
-                        check(read === 8'b0, "boost(0) rose inside a slot");
+                        check(read === '0, "boost(0) rose inside a slot");
                     else
                         check(read[k - 1] === 1'b1 && settled_read[k - 1] !== 1'b1,
                               $sformatf("boost(%0d) did not rise as slot %0d opened", k, k - 1));
@@ -302,7 +321,7 @@ module spemux_logic_tb #(
         if (reset_applied) begin
             #0.001;
             check($countones(read) <= 1, $sformatf("enables %b high together", read));
-            check(!(sample === 1'b1 && read !== 8'b0), "a read enable is high while the cells track");
+            check(!(sample === 1'b1 && read !== '0), "a read enable is high while the cells track");
         end
 
     // ADC: slot 0 from FIRST, then one conversion per CLK edge
@@ -311,7 +330,7 @@ module spemux_logic_tb #(
     // end of the slot. The ADC also takes the system RESET, which is the only
     // way it can learn that a frame was cut.
     int  adc_slot         = -1;
-    real converted_v [8];
+    real converted_v [SLOTS];
     int  conversions      = 0;
     int  frames_delivered = 0;
     int  frames_aborted   = 0;
@@ -323,7 +342,7 @@ module spemux_logic_tb #(
 
         frames_delivered++;
         check(sampling_pending, "a frame was delivered without a sampling edge");
-        for (int k = 0; k < 8; k++) begin
+        for (int k = 0; k < SLOTS; k++) begin
             error_v = converted_v[k] - expected_v[k];
             if (magnitude(error_v) > case_error_v) case_error_v = magnitude(error_v);
             check(magnitude(error_v) <= tolerance_v,
@@ -345,7 +364,7 @@ module spemux_logic_tb #(
             check(busy_at_edge === 1'b1, $sformatf("slot %0d converted outside BUSY", adc_slot));
             converted_v[adc_slot] = out;
             adc_slot++;
-            if (adc_slot == 8) begin
+            if (adc_slot == SLOTS) begin
                 deliver_frame();
                 adc_slot = -1;
             end
@@ -376,9 +395,9 @@ module spemux_logic_tb #(
 
     always @(posedge busy) begin
         slots_opened     = 0;
-        opened           = 8'b0;
+        opened           = '0;
         boosts_raised    = 0;
-        boosted          = 8'b0;
+        boosted          = '0;
         delivered_before = frames_delivered;
     end
 
@@ -393,8 +412,8 @@ module spemux_logic_tb #(
                 check(frames_delivered == delivered_before, "a frame cut by RESET was delivered");
             end else begin
                 frames_ended++;
-                check(slots_opened == 8, $sformatf("a frame opened %0d slots", slots_opened));
-                check(boosts_raised == 8 && boosted == 8'hff,
+                check(slots_opened == SLOTS, $sformatf("a frame opened %0d slots", slots_opened));
+                check(boosts_raised == SLOTS && boosted == '1,
                       $sformatf("a frame raised %0d boost enables (%b)", boosts_raised, boosted));
                 check(frames_delivered - delivered_before == 1,
                       $sformatf("a frame delivered %0d times", frames_delivered - delivered_before));
@@ -405,9 +424,9 @@ module spemux_logic_tb #(
     task automatic check_idle(input string where);
         check(sample === 1'b1, $sformatf("cells not tracking %s", where));
         check(busy === 1'b0, $sformatf("busy high %s", where));
-        check(read === 8'b0, $sformatf("read enable high %s", where));
+        check(read === '0, $sformatf("read enable high %s", where));
         check(first === 1'b0, $sformatf("first high %s", where));
-        check(boost === 8'b0, $sformatf("boost enable high %s", where));
+        check(boost === '0, $sformatf("boost enable high %s", where));
         check(driven === 1'b0, $sformatf("line driven %s", where));
         check(adc_slot < 0, $sformatf("ADC inside a frame %s", where));
     endtask
@@ -462,7 +481,7 @@ module spemux_logic_tb #(
 
     initial begin
         $timeformat(-6, 3, " us", 10);
-        $display("[%t] spemux logic bench starts, CLK period %0.1f ns", $realtime, PERIOD);
+        $display("[%t] spemux logic bench starts, %0d slots, CLK period %0.1f ns", $realtime, SLOTS, PERIOD);
         derive_tolerance();
 
         // Apply reset
@@ -524,10 +543,10 @@ module spemux_logic_tb #(
         hold_case(50.0, "new HOLD edge after RESET");
 
         // Space HOLD edges at the minimum
-        spacing_case(PERIOD - 1.0, "HOLD at 3.2 us spacing, 1 ns before a rising CLK edge");
-        spacing_case(1.0, "HOLD at 3.2 us spacing, 1 ns after a rising CLK edge");
-        spacing_case(PERIOD / 2 - 1.0, "HOLD at 3.2 us spacing, 1 ns before a falling CLK edge");
-        spacing_case(PERIOD / 2 + 1.0, "HOLD at 3.2 us spacing, 1 ns after a falling CLK edge");
+        spacing_case(PERIOD - 1.0, $sformatf("HOLD at %0.1f us spacing, 1 ns before a rising CLK edge", SPACING / 1e3));
+        spacing_case(1.0, $sformatf("HOLD at %0.1f us spacing, 1 ns after a rising CLK edge", SPACING / 1e3));
+        spacing_case(PERIOD / 2 - 1.0, $sformatf("HOLD at %0.1f us spacing, 1 ns before a falling CLK edge", SPACING / 1e3));
+        spacing_case(PERIOD / 2 + 1.0, $sformatf("HOLD at %0.1f us spacing, 1 ns after a falling CLK edge", SPACING / 1e3));
 
         #(PERIOD);
         check_idle("at the end");

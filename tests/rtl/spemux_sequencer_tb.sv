@@ -3,22 +3,29 @@
 `timescale 1ns / 1ps
 
 module spemux_sequencer_tb #(
-    parameter real PERIOD = 400.0
+    parameter real PERIOD = 400.0,
+    parameter int  SLOTS  = 8
 );
 
-    localparam real SLOT    = PERIOD / 2;
-    localparam real SPACING = 8 * PERIOD;
+    localparam int  LAST = SLOTS - 1;
+    localparam real SLOT = PERIOD / 2;
 
-    logic       clk   = 1'b0;
-    logic       hold  = 1'b0;
-    logic       reset = 1'b0;
-    logic       sample;
-    logic [7:0] read;
-    logic       busy;
-    logic       first;
-    logic [7:0] boost;
+    // Minimum HOLD spacing
+    // Sixteen slots keep the 400 ns of tracking at either CLK rate (4.8 us at
+    // 2.5 MHz, 2.6 us at 5 MHz). Eight slots keep eight periods, which leaves
+    // a single period of tracking at 5 MHz.
+    localparam real SPACING = SLOTS == 16 ? 3 * PERIOD + SLOTS * SLOT + 400.0 : 8 * PERIOD;
 
-    spemux_sequencer dut (
+    logic             clk   = 1'b0;
+    logic             hold  = 1'b0;
+    logic             reset = 1'b0;
+    logic             sample;
+    logic [SLOTS-1:0] read;
+    logic             busy;
+    logic             first;
+    logic [SLOTS-1:0] boost;
+
+    spemux_sequencer #(.SLOTS(SLOTS)) dut (
         .clk    (clk),
         .hold   (hold),
         .reset  (reset),
@@ -43,19 +50,19 @@ module spemux_sequencer_tb #(
     int  frames_completed = 0;
     int  next_slot        = 0;
     int  next_boost       = 0;
-    logic [7:0] boosted   = 8'b0;
+    logic [SLOTS-1:0] boosted = '0;
     real last_latency     = 0.0;
 
     real clk_edge_time    = -1.0;
     real hold_rise_time   = -1.0;
     real sample_fall_time = -1.0;
-    real read_rise_time [8];
-    real read_fall_time [8];
-    real boost_rise_time [8];
+    real read_rise_time [SLOTS];
+    real read_fall_time [SLOTS];
+    real boost_rise_time [SLOTS];
 
-    logic       previous_sample;
-    logic [7:0] previous_read;
-    logic [7:0] previous_boost;
+    logic             previous_sample;
+    logic [SLOTS-1:0] previous_read;
+    logic [SLOTS-1:0] previous_boost;
 
     // Record input edges
     always @(clk)          clk_edge_time  = $realtime;
@@ -95,26 +102,26 @@ module spemux_sequencer_tb #(
             check_known("output change");
 
             check($countones(read) <= 1, "more than one read enable is high");
-            check(!(sample && read != 8'b0), "a read enable is high while sampling");
+            check(!(sample && read != '0), "a read enable is high while sampling");
             check(first == read[0], "first differs from slot 0");
             check(busy == !sample, "busy differs from the hold state");
             check($countones(boost) <= 2, $sformatf("boost enables %b high together", boost));
-            check($countones(boost) < 2 || (boost & (boost >> 1)) != 8'b0,
+            check($countones(boost) < 2 || (boost & (boost >> 1)) != '0,
                   $sformatf("boost enables %b of cells that are not neighbours", boost));
-            check((read & ~boost) == 8'b0, $sformatf("read %b with boost %b reads a cell at idle current", read, boost));
-            check(!(sample && boost != 8'b0), "a boost enable is high while sampling");
+            check((read & ~boost) == '0, $sformatf("read %b with boost %b reads a cell at idle current", read, boost));
+            check(!(sample && boost != '0), "a boost enable is high while sampling");
 
             // Count the sampling edge
             if (previous_sample && !sample) begin
                 samples_taken++;
-                boosted = 8'b0;
+                boosted = '0;
                 sample_fall_time = change_time;
                 check(change_time == hold_rise_time, "sample fell without a HOLD edge");
                 check(next_slot == 0, "sample fell during a frame");
             end
 
             // Close ending slots
-            for (int i = 0; i < 8; i++)
+            for (int i = 0; i < SLOTS; i++)
                 if (previous_read[i] && !read[i]) begin
                     read_fall_time[i] = change_time;
                     check(!boost[i], $sformatf("boost(%0d) stayed high after slot %0d", i, i));
@@ -123,19 +130,19 @@ module spemux_sequencer_tb #(
                         check(change_time - read_rise_time[i] == PERIOD / 2,
                               $sformatf("slot %0d lasted %0.3f ns", i, change_time - read_rise_time[i]));
                     end
-                    if (i == 7) begin
+                    if (i == LAST) begin
                         frames_completed++;
                         next_slot = 0;
                         next_boost = 0;
-                        check(sample, "cells stayed in hold after slot 7");
-                        check(boosted == 8'hff, $sformatf("boost enables %b rose in a full frame", boosted));
+                        check(sample, $sformatf("cells stayed in hold after slot %0d", LAST));
+                        check(boosted == '1, $sformatf("boost enables %b rose in a full frame", boosted));
                     end
                 end
 
             // Return to track
             if (!previous_sample && sample) begin
-                check(reset || read_fall_time[7] == change_time,
-                      "sample rose before the end of slot 7");
+                check(reset || read_fall_time[LAST] == change_time,
+                      $sformatf("sample rose before the end of slot %0d", LAST));
                 if (reset) begin
                     next_slot  = 0;
                     next_boost = 0;
@@ -143,7 +150,7 @@ module spemux_sequencer_tb #(
             end
 
             // Open starting slots
-            for (int i = 0; i < 8; i++)
+            for (int i = 0; i < SLOTS; i++)
                 if (!previous_read[i] && read[i]) begin
                     read_rise_time[i] = change_time;
                     check(change_time == clk_edge_time, $sformatf("slot %0d started off a CLK edge", i));
@@ -167,7 +174,7 @@ module spemux_sequencer_tb #(
             // Raise full current one slot ahead
             // boost(0) has no slot before it and rises with the falling edge
             // that sets the first walking-one flop, half a period ahead.
-            for (int i = 0; i < 8; i++)
+            for (int i = 0; i < SLOTS; i++)
                 if (!previous_boost[i] && boost[i]) begin
                     boost_rise_time[i] = change_time;
                     check(change_time == clk_edge_time, $sformatf("boost(%0d) rose off a CLK edge", i));
@@ -175,7 +182,7 @@ module spemux_sequencer_tb #(
                     check(i == next_boost, $sformatf("boost(%0d) rose where boost(%0d) was due", i, next_boost));
                     check(!boosted[i], $sformatf("boost(%0d) rose twice in one frame", i));
                     if (i == 0)
-                        check(!sample && read == 8'b0, "boost(0) rose outside a frame or inside a slot");
+                        check(!sample && read == '0, "boost(0) rose outside a frame or inside a slot");
                     else
                         check(read[i - 1] && read_rise_time[i - 1] == change_time,
                               $sformatf("boost(%0d) did not rise with slot %0d", i, i - 1));
@@ -184,7 +191,7 @@ module spemux_sequencer_tb #(
                 end
 
             // Return to idle current as each slot ends
-            for (int i = 0; i < 8; i++)
+            for (int i = 0; i < SLOTS; i++)
                 if (previous_boost[i] && !boost[i] && !reset)
                     check(!read[i] && read_fall_time[i] == change_time,
                           $sformatf("boost(%0d) fell outside the end of slot %0d", i, i));
@@ -199,9 +206,9 @@ module spemux_sequencer_tb #(
         check_known(where);
         check(sample == 1'b1, $sformatf("cells not tracking %s", where));
         check(busy == 1'b0, $sformatf("busy high %s", where));
-        check(read == 8'b0, $sformatf("read enable high %s", where));
+        check(read == '0, $sformatf("read enable high %s", where));
         check(first == 1'b0, $sformatf("first high %s", where));
-        check(boost == 8'b0, $sformatf("boost enable high %s", where));
+        check(boost == '0, $sformatf("boost enable high %s", where));
     endtask
 
     // Count samples and frames over one case
@@ -257,7 +264,7 @@ module spemux_sequencer_tb #(
 
     initial begin
         $timeformat(-6, 3, " us", 10);
-        $display("[%t] spemux_sequencer test starts, CLK period %0.1f ns", $realtime, PERIOD);
+        $display("[%t] spemux_sequencer test starts, %0d slots, CLK period %0.1f ns", $realtime, SLOTS, PERIOD);
 
         // Apply reset
         #10.0 reset = 1'b1;
@@ -317,16 +324,16 @@ module spemux_sequencer_tb #(
         check_idle("with a stale HOLD level");
         check(samples_taken - samples_before == 1, "the reset frame did not sample exactly once");
         check(frames_started - started_before == 1, "the stale HOLD level started a frame");
-        check(frames_completed == frames_before, "the reset frame reached slot 7");
+        check(frames_completed == frames_before, $sformatf("the reset frame reached slot %0d", LAST));
         hold = 1'b0;
         #(PERIOD);
         hold_case(50.0, "new HOLD edge after RESET");
 
         // Space HOLD edges at the minimum
-        spacing_case(PERIOD - 1.0, 1'b0, "HOLD at 3.2 us spacing, 1 ns before a rising CLK edge");
-        spacing_case(1.0, 1'b1, "HOLD at 3.2 us spacing, 1 ns after a rising CLK edge");
-        spacing_case(PERIOD / 2 - 1.0, 1'b1, "HOLD at 3.2 us spacing, 1 ns before a falling CLK edge");
-        spacing_case(PERIOD / 2 + 1.0, 1'b0, "HOLD at 3.2 us spacing, 1 ns after a falling CLK edge");
+        spacing_case(PERIOD - 1.0, 1'b0, $sformatf("HOLD at %0.1f us spacing, 1 ns before a rising CLK edge", SPACING / 1e3));
+        spacing_case(1.0, 1'b1, $sformatf("HOLD at %0.1f us spacing, 1 ns after a rising CLK edge", SPACING / 1e3));
+        spacing_case(PERIOD / 2 - 1.0, 1'b1, $sformatf("HOLD at %0.1f us spacing, 1 ns before a falling CLK edge", SPACING / 1e3));
+        spacing_case(PERIOD / 2 + 1.0, 1'b0, $sformatf("HOLD at %0.1f us spacing, 1 ns after a falling CLK edge", SPACING / 1e3));
 
         // Alternate late and early HOLD edges
         // Every second edge comes 2 ns inside the minimum spacing, 1 ns before
@@ -335,8 +342,8 @@ module spemux_sequencer_tb #(
         // the pin rules, so its failures are counted apart and gate nothing.
         outside_pin_rules = 1'b1;
         begin_case("HOLD 1 ns after, then 1 ns before, a rising CLK edge");
-        $display("[%t] this case is outside the pin rules (HOLD edges 2 ns inside the 3.2 us minimum spacing) and is listed apart",
-                 $realtime);
+        $display("[%t] this case is outside the pin rules (HOLD edges 2 ns inside the %0.1f us minimum spacing) and is listed apart",
+                 $realtime, SPACING / 1e3);
         @(posedge clk);
         #1.0;
         repeat (2) begin
