@@ -82,6 +82,9 @@ frame-plot: rtl layout
 # exists; the frames then add the core's estimated wiring.
 CROSSINGS_LOW  := slow_hot,slow_hot_bcs,fast_low,fast_low_wcs,slow_bcs
 CROSSINGS_HIGH := fast_cold,fast_wcs
+# The far-end deck of sixteen channels pins supply and temperature too, so
+# the crossings are grouped by both (corners:vdd:temp).
+CROSSINGS16    := slow_hot,slow_hot_bcs,fast_low,fast_low_wcs:1.08:85 slow_bcs:1.08:-20 fast_cold:1.32:-20 fast_wcs:1.32:85
 SIM_FLAGS      ?=
 FRAME_FLAGS    := $(SIM_FLAGS) $(if $(findstring --schematic,$(SIM_FLAGS)),--at core_wires=1)
 
@@ -93,6 +96,13 @@ crossings: rtl layout
 		$(FRAME_FLAGS) -j $(JOBS) --out build/crossings/frame_low || status=1; \
 	signoff sim bench/crossings.toml frame --corner $(CROSSINGS_HIGH) --at vdd=1.32 --at clk_mhz=2.5 \
 		$(FRAME_FLAGS) -j $(JOBS) --out build/crossings/frame_high || status=1; \
+	signoff sim bench/crossings16.toml loop bias --corner $(CROSSINGS_LOW),$(CROSSINGS_HIGH) \
+		--samples 0 $(SIM_FLAGS) -j $(JOBS) --out build/crossings/cells16 || status=1; \
+	for group in $(CROSSINGS16); do \
+		set -- $$(echo $$group | tr ':' ' '); \
+		signoff sim bench/crossings16.toml farend --corner $$1 --at vdd=$$2 --at temp=$$3 --at clk_mhz=2.5 \
+			$(FRAME_FLAGS) -j $(JOBS) --out build/crossings/farend_$$2_$$3 || status=1; \
+	done; \
 	exit $$status
 
 # Draw the cores in batch Magic and add the EXTBlock that Magic leaves out

@@ -163,6 +163,10 @@ let residual = settled - ymean - slope*(levels - xmean)
 let error_mv = 1000*vecmax(abs(residual))
 let settle_mv = 1000*vecmax(abs(early - settled))
 
+* gain error and offset of the best-fit line, the offset taken at VCM
+let gain_error_pct = 100*(slope - 1)
+let offset_mv = 1000*(ymean + slope*(0.7 - xmean) - 0.7)
+
 let out_015 = settled[0]
 let out_025 = settled[1]
 let out_035 = settled[2]
@@ -183,6 +187,8 @@ echo "out_085 = $&out_085"
 echo "out_095 = $&out_095"
 echo "settle_mv = $&settle_mv"
 echo "slope = $&slope"
+echo "gain_error_pct = $&gain_error_pct"
+echo "offset_mv = $&offset_mv"
 echo "error_mv = $&error_mv"
 .endc
 

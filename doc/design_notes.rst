@@ -82,6 +82,18 @@ Small figures
 Offset samples stopped at the flip
    After the bias block gained its dummy fingers, every mismatch draw of the offset bench changed, and sample 14 at slow stopped with a time step too small at VCM at 576 ns, where the cell flips. A 1 ns cap on the step let that sample run, but sample 22 then stopped at the same point. `.option cshunt=1e-17`, 10 aF on every node, lets all 40 samples run, and it moved the other samples' offsets by 0.021 mV at most.
 
+Boost windows of the sixteen-output bias bench
+   With each of the sixteen outputs boosted alone for 200 ns, the extracted strip read 0.278 % of full-current spread at typical, against 0.070 % with 400 ns. The first boost of each half has no opposite edge of a boost ending in the same half, so its current settles with a time constant of about 140 ns. bench/bias16.sp keeps 400 ns a boost, as bench/bias.sp does (0.197, 0.140 and 0.018 % at 250, 300 and 600 ns).
+
+Far-end history across two positions of a pair
+   The first far-end deck compared cells 14 and 13, both at 0.95 V, one read first and one after a line at 0.15 V. It read 0.54 mV of history at typical with 1.08 V, because cell 14 is read first in its pair and cell 13 second, and the two positions differ by their pair's crosstalk and pedestal. The deck now holds 0.15 V on cells 15 and 13, both read second in their pairs, one after the 0.95 V that cell 14 left and one after a line at 0.15 V. The same run then read 0.164 mV, and 0.290 mV at ff, 85 C and 1.08 V.
+
+Far-end deck stopping at a flip
+   At typical with 1.08 V the far-end deck stopped with "timestep too small" on the line 19 ns into slot 2, at the flip. It now gives every node 10 aF (`.option cshunt=1e-17`), as the offset bench does, and all its runs complete.
+
+Instances inside a skipped .if branch
+   The loop bench first chose the eight- or sixteen-channel line and cell bias with `.if` on a deck parameter. ngspice still resolved the subcircuit named on the skipped branch, so the eight-channel deck stopped on the undefined spemux_cell_bias16. Each deck (loop.sp, noise.sp, loop16.sp) now places its own cell bias and line, and the shared parts stay in bench/spemux_read_loop.inc and bench/spemux_loop.inc.
+
 Logic
 -----
 
@@ -102,6 +114,15 @@ Return of sample and busy at the end of a frame
 
 Accuracy check of the logic bench at 5 MHz
    The logic bench checks that its tolerance, derived from the model's fitted parameters, stays under a tenth of the channel spacing. With the fit of the first drawn pair taken at 2.5 MHz it failed at 5 MHz (7.69 mV against 5.71 mV), because that design left several millivolts of settling in a 100 ns slot. With the fit of the slot-ahead design the tolerance is 3.19 mV at both clock rates, and the check gates at both.
+
+Two d_cosim instances in one deck
+   The sixteen-slot sequencer drives 35 outputs, and ngspice's Verilator shim reads bits 32 and up of one port wrongly, so the reads and the boosts come from two instances. Two instances of one library, or of two libraries, stopped ngspice with signal 11 after "Duplicate value 1 in cm_irreversible()". Each model now has its own `irreversible` place (1 for the reads and 2 for the boosts). The boost instance then gave the read outputs, because both libraries export the same Verilator symbols and the second bound to the first. The Makefile links each sixteen-slot library again with `-Wl,-Bsymbolic`, and a deck of the logic alone shows every read and boost on its own edge.
+
+Read enables built in a loop
+   Building the read enables with a loop, bit by bit or through a function, made adjacent reads overlap for zero time in Icarus and changed the eight-slot check counts. The sequencer uses one explicit concatenation for each slot count, so the eight-slot simulation is the same as before.
+
+Channels too close in the sixteen-channel logic bench
+   The logic bench gives every channel its own input triangle so that the bench can tell which channel an ADC conversion read. With the eight-channel triangles of 25 mV, sixteen channels would have left two channels 0 mV apart. At sixteen slots the triangles are 5 mV over 250 ns (the same 0.08 V/us slope), and the closest channels are 42.7 mV apart against a 3.22 mV tolerance.
 
 Layout
 ------
@@ -141,6 +162,9 @@ pSD missing from the nulling resistor in a second GDS
 
 Input wiring that grew along the row
    The first assembly of the core ran each input on its own Metal3 track from the west edge to its cell, so the tracks ran 65 to 440 um and lay side by side. The extraction gave the inputs 22 to 74 fF, up to 51 fF of it to neighbouring inputs that move the other way in the frame bench. The frame at typical (clean-clone CI run) read slot errors that grew along the row, 4.69 to 5.00 mV for the cells at 0.15 V, and the history row rose from 0.046 to 0.304 mV. Every track now runs the whole row between two vss shields, so each input carries the same 163 fF and 0.6 fF to the other inputs, whichever cell it feeds. The common tracking lag grows by about 1.6 ns with the 10 kOhm source.
+
+Planted faults that lost their context
+   The core script now draws any number of tiles, and the sequencer any number of slots, so lines such as `{$cell < 8}` became `{$cell < $cells}`. The layout fault read_logic_swapped_pins then applied only with fuzz, and the two logic faults boost4_wrong_flop and read2_wrong_flop not at all. The three patches were written again against the new lines with the same change, and each applies exactly.
 
 Model
 -----

@@ -220,7 +220,7 @@ The landed design was run again in a clean clone, read as netlists, layout and f
 Review of the simulation cost
 -----------------------------
 
-The slot-ahead design was run again in a clean clone under `/usr/bin/time`, and one more reviewer read the plan's sections on simulation cost, the whole drawn core and sixteen channels against the netlists and the CI figures. R35 and R37 plan the sixteen-channel core, which is not built yet.
+The slot-ahead design was run again in a clean clone under `/usr/bin/time`, and one more reviewer read the plan's sections on simulation cost, the whole drawn core and sixteen channels against the netlists and the CI figures. R35 and R37 plan the sixteen-channel core, which the last section covers.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ The slot-ahead design was run again in a clean clone under `/usr/bin/time`, and 
      - Sixteen-channel rows at every corner, feedthrough included, would add about 195 CPU-minutes.
      - high
      - Sixteen channels get a configuration of their own with settling and phase margin at every corner, 10 MS/s and power at typical and droop at fast. Feedthrough, transfer and offset stay on the eight-channel core, whose tile and cell are the same.
-     - covered when the sixteen-channel core is built (not built yet).
+     - signoff/spemux16.toml holds settling, function and history at every corner, power at typical, phase margin at every corner and the far-end deck's crossing rows, and signoff/spemux.toml holds the droop over 3.2 us at fast. Its CPU line is in doc/cpu_time.rst.
    * - R36
      - A pair of 250 transistors cannot hold the switches, flip gates and dummies, and fewer fingers alone cut a frame's devices by only 1.4 to 1.75 times.
      - medium
@@ -255,9 +255,60 @@ The slot-ahead design was run again in a clean clone under `/usr/bin/time`, and 
      - The sixteen-channel line was costed like the eight-channel one. Fifteen idle cells and 1 mm of line add about 0.8 pF, so both loop poles fall by about 15 % with no phase-margin row on that line.
      - medium
      - The loop bench gets a sixteen-channel line and a phase-margin row at every corner, power at typical, and 10 MS/s at typical only.
-     - covered when the sixteen-channel core is built (not built yet).
+     - own row phase_margin16 on bench/loop16.sp (fifteen idle cells, 210 fF more line and the extracted bias strip of sixteen) at every corner, 66.1 deg at slow in the signoff run of signoff/spemux16.toml; power16 (0.941 mW at typical) and the 10 MS/s stretch row at typical on the far-end deck.
    * - R38
      - At ss, 85 C and 1.08 V with CLK at 5 MHz, the frame on the extracted pairs read 1.35 mV 75 ns into its worst slot. None of the 10 MS/s rows ran that crossing.
      - medium (stretch)
      - The amplifier's mirror is re-centred upward to 2:12:24 fingers of 8 um (96 uA tail and 192 uA sink at full current, against 84 and 164 uA) while it is redrawn. The first attempt met the row (see the design notes).
      - own stretch row settling_10msps_slow_hot, the frame at slow with 85 C and CLK at 5 MHz.
+
+Review of the drawn core and the sixteen-channel plan
+-----------------------------------------------------
+
+The drawn core was run again in a clean clone, and the plan's section on sixteen channels was read against the built eight-channel design. R44 and R45 come from the landed design's frame waveforms and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R39
+     - The sixteen-slot sequencer has 35 outputs. ngspice's Verilator shim reads bits 32 and up of one port wrongly, so boost13 to boost15 would never rise, cells 13 to 15 would be read at the idle current and their presets would outlast the slot, while the Icarus bench still passed.
+     - high
+     - Two d_cosim instances of the sixteen-slot sequencer on one input vector, one for first, busy, sample and the sixteen reads (19 bits) and one for the sixteen boosts. Each has its own irreversible place, and each library is linked with -Bsymbolic (design notes). scripts/settling.py fails any slot whose flip never rises.
+     - frame16 at every corner, which prints all sixteen presets (21.8 to 22.3 ns at typical); tests/test_settling.py with flip14 held low in a sixteen-slot frame.
+   * - R40
+     - A whole sixteen-slot frame costs about 12.6 CPU-minutes, not 10, so four frames and the crossing rows would exceed the configuration's budget.
+     - medium
+     - Whole sixteen-slot frames only for the three corners of the locked row. The crossing and 10 MS/s rows run on a three-slot deck of the extracted core with the far-end enables driven directly. Slow process with bcs passives runs the loop alone, in signoff/spemux16_bcs.toml, because a corner in signoff/spemux16.toml would rerun the locked frame there.
+     - doc/cpu_time.rst: frame16 timed alone at typical (807 CPU-s) before its rows were added, and the configuration's total.
+   * - R41
+     - The sixteen-channel rows left out the two 1.08 V crossings: the shortest preset at ff, 85 C and 1.08 V, and the slowest amplifier at ss, 85 C and 1.08 V.
+     - medium
+     - Own rows on the far-end deck (cells 14, 15 and 13): history16_low_supply at ff, 85 C, 1.08 V and settling16_hot_low_supply at ss, 85 C, 1.08 V.
+     - bench farend of signoff/spemux16.toml: 0.289 mV and 0.018 mV in its signoff run.
+   * - R42
+     - At ss, -20 C and 1.08 V with bcs passives the eight-channel line read 62.5 degrees, and the longer line would leave about 58.
+     - low
+     - The loop bench with the sixteen-channel line runs at every corner, and at that crossing as a row of its own.
+     - phase_margin16 (66.1 deg at slow) and phase_margin16_slow_bcs in signoff/spemux16_bcs.toml (57.8 deg).
+   * - R43
+     - The two halves of the bias strip take their references from two sinks of the IBIAS diode, whose mismatch shifts one half against the other, and a nominal spread row cannot see it.
+     - low
+     - Diode and sinks are 4 um by 8 um fingers, two for each sink, in one row of ten about a single centroid (ibias, ref0, ref1, cascode, ibias, ibias, cascode, ref1, ref0, ibias). The bias bench prints the half-to-half ratio.
+     - own stretch row bias16_half_ratio, the sigma over ten fixed-seed mismatch samples at typical: 1.21 %, which stands on the pending list. The figure also holds each half's own reference branch against its outputs, which the samples do not separate.
+   * - R44
+     - The crossings had not run on the redrawn amplifier or the drawn core.
+     - low
+     - `make crossings` was run on the finished design, with the sixteen-channel loop, bias and far-end benches added.
+     - doc/crossings.rst.
+   * - R45
+     - The largest slot error, 6.19 mV at fast, is mostly gain error, and the datasheet gave no gain error or offset to budget.
+     - medium
+     - The transfer bench prints the gain error and the offset at VCM of its best-fit line, and the datasheet states them at each corner with the frame's errors at both ends of the range.
+     - datasheet, from the transfer and frame benches of the CI run.
+
