@@ -120,27 +120,26 @@ KIT_LAYERS     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 layout: $(LAYOUT_DIR)/spemux_core.gds $(LAYOUT_DIR)/spemux_core16.gds
 
+# Draw one core in a Magic session of its own and check its GDS and LEF
+define magic_core
+	@echo "magic layout/$(1).tcl, log in $(LAYOUT_DIR)/$(2)"
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+		$(abspath layout/$(1).tcl) < /dev/null > $(2) 2>&1
+	@grep "^spemux_[a-z0-9]*:" $(LAYOUT_DIR)/$(2)
+	@for file in $(1).gds $(1).lef; do \
+		test -f $(LAYOUT_DIR)/$$file || { tail -20 $(LAYOUT_DIR)/$(2); echo "magic wrote no $$file"; exit 1; }; \
+	done
+endef
+
 $(LAYOUT_DIR)/spemux_core.gds: $(LAYOUT_SOURCES) scripts/add_extblock.py
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
-	@echo "magic layout/spemux_core.tcl, log in $(LAYOUT_DIR)/magic.log"
-	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-		$(abspath layout/spemux_core.tcl) < /dev/null > magic.log 2>&1
-	@grep "^spemux_[a-z]*:" $(LAYOUT_DIR)/magic.log
-	@for file in spemux_core.gds spemux_core.lef; do \
-		test -f $(LAYOUT_DIR)/$$file || { tail -20 $(LAYOUT_DIR)/magic.log; echo "magic wrote no $$file"; exit 1; }; \
-	done
+	$(call magic_core,spemux_core,magic.log)
 	@for cell in $(filter-out spemux_core,$(LAYOUT_CELLS)); do \
 		klayout -zz -r scripts/gds_cell.py -rd gds=$(LAYOUT_DIR)/spemux_core.gds -rd cell=$$cell \
 			-rd out=$(LAYOUT_DIR)/$$cell.gds || exit 1; \
 	done
-	@echo "magic layout/spemux_core16.tcl, log in $(LAYOUT_DIR)/magic16.log"
-	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-		$(abspath layout/spemux_core16.tcl) < /dev/null > magic16.log 2>&1
-	@grep "^spemux_[a-z0-9]*:" $(LAYOUT_DIR)/magic16.log
-	@for file in spemux_core16.gds spemux_core16.lef; do \
-		test -f $(LAYOUT_DIR)/$$file || { tail -20 $(LAYOUT_DIR)/magic16.log; echo "magic wrote no $$file"; exit 1; }; \
-	done
+	$(call magic_core,spemux_core16,magic16.log)
 	klayout -zz -r scripts/gds_cell.py -rd gds=$(LAYOUT_DIR)/spemux_core16.gds -rd cell=spemux_bias16 \
 		-rd out=$(LAYOUT_DIR)/spemux_bias16.gds
 	@for cell in $(LAYOUT_CELLS) $(LAYOUT16_CELLS); do \

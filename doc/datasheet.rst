@@ -170,6 +170,18 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      - 53.2 dB
      -
      - CI, transfer, schematic
+   * - gain error, slope of the best-fit line less one, nine static levels
+     - -0.235 %
+     - -0.257 %
+     - -0.215 %
+     -
+     - CI, transfer, schematic
+   * - offset of the best-fit line at VCM
+     - -1.05 mV
+     - -1.36 mV
+     - -1.97 mV
+     -
+     - CI, transfer, schematic
    * - tracking lag, spread over 0.15 to 0.95 V
      - 0.878 ns
      - 2.00 ns
@@ -336,6 +348,139 @@ These figures come from the core's own configuration (signoff/spemux_core.toml) 
      - CI, bias, extracted bias strip
 
 The spread of the cell currents is what the extracted strip gives with identical devices. It comes from the settling of each output's boost step in its 400 ns window, not from mismatch, which the extraction does not hold. The interleaved mirror row gives every output the reference's centroid, so a linear gradient across the strip moves every full current alike. The idle fingers stand one to an output in a row of their own, so a gradient does reach the idle currents, which only hold the followers at VCM.
+
+Sixteen channels
+----------------
+
+Spemux16 reads sixteen inputs onto one line. It is delivered as the drawn block spemux_core16: eight pair tiles along a line of about 1 mm, sixteen control columns, the bias strip spemux_bias16 and the shared logic, driven by the sequencer built with SLOTS = 16. The cell, the pair tile, the control column and the flip delay are those of the eight-channel core. Feedthrough, transfer and offset are properties of the tile and the cell, so the eight-channel figures above apply.
+
+The pins are those of the eight-channel core, with IN0 to IN15 and the core's logic pins read_logic0 to read_logic15 and boost_logic0 to boost_logic15. Slot k reads INk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - condition
+   * - HOLD to the start of slot 0
+     - 2 to 3 CLK periods
+     - as for eight channels
+   * - readout, slots 0 to 15
+     - 3.2 us (1.6 us)
+     - CLK at 2.5 MHz (5 MHz)
+   * - HOLD spacing
+     - 4.8 us (2.6 us) or more
+     - rising edge to rising edge
+   * - BUSY
+     - falls at the end of slot 15
+     -
+   * - hold of the last cell before its slot ends
+     - 3.2 us
+     - CLK at 2.5 MHz
+
+The bias strip is split in two halves of eight outputs, each with its own reference branch under its own eight cells, so the shared mirror gate and the reference's centroid each span 480 um, as in the eight-channel strip. The IBIAS diode and its three 5 uA sinks (one reference for each half and the cascode bias) are ten 4 um by 8 um fingers in one row about a single centroid. A mismatch between the two reference sinks still moves one half's currents against the other's. Over ten fixed-seed mismatch samples of the extracted strip at typical, the mean full current of outputs 8 to 15 differs from that of outputs 0 to 7 by 1.21 % at one sigma. That figure also holds each half's own reference branch against its outputs.
+
+These figures come from the signoff run of signoff/spemux16.toml in the CI run, on the extracted sixteen-channel core (frame16 and farend), on one schematic cell with the sixteen-channel line and the extracted bias strip (loop16), or on the extracted bias strip (bias16). The far-end deck reads cells 14, 15 and 13 with their enables driven directly: cell 15 at 0.15 V flips onto the line that cell 14 left at 0.95 V, and cell 13 at 0.15 V follows a line at 0.15 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+     - limit
+     - source
+   * - settling error 150 ns into a slot, 0.8 V between neighbours
+     - 0.0073 mV
+     - 0.0042 mV
+     - 0.0118 mV
+     - 1 mV
+     - CI, frame16
+   * - worst slot's time to within 1 mV for good
+     - 67.2 ns
+     - 61.2 ns
+     - 65.6 ns
+     -
+     - CI, frame16
+   * - largest error of a slot
+     - 6.58 mV
+     - 5.56 mV
+     - 7.45 mV
+     - 10 mV
+     - CI, frame16
+   * - history, spread of error among cells at one level
+     - 0.036 mV
+     - 0.023 mV
+     - 0.196 mV
+     - 1 mV
+     - CI, frame16
+   * - line preset, over the sixteen slots
+     - 21.8 to 22.3 ns
+     - 26.9 to 27.5 ns
+     - 19.1 to 19.6 ns
+     -
+     - CI, frame16
+   * - power over a whole frame, bias input included
+     - 0.941 mW
+     -
+     -
+     - 1.6 mW
+     - CI, frame16
+   * - phase margin, worst of read and preset, on the sixteen-channel line
+     - 69.0 deg
+     - 66.1 deg
+     - 69.6 deg
+     - 55 deg
+     - CI, loop16
+   * - far-end history at ff, 85 C and 1.08 V
+     -
+     -
+     - 0.289 mV
+     - 1 mV
+     - CI, farend
+   * - far-end settling 150 ns into the slot at ss, 85 C and 1.08 V
+     -
+     - 0.018 mV (1 mV within 81.6 ns)
+     -
+     - 1 mV
+     - CI, farend
+   * - far-end settling 75 ns into the slot at 10 MS/s
+     - 0.528 mV
+     -
+     -
+     - 1 mV (stretch)
+     - CI, farend at 5 MHz
+   * - full current of a cell, mean of sixteen (idle current)
+     - 16.53 uA (0.693 uA)
+     - 15.84 uA (0.673 uA)
+     - 17.03 uA (0.711 uA)
+     -
+     - CI, bias16
+   * - spread of the sixteen full currents
+     - 0.070 %
+     - 0.059 %
+     - 0.083 %
+     - 1 %
+     - CI, bias16
+   * - hold droop over 3.2 us
+     -
+     -
+     - 0.167 mV
+     - 0.5 mV
+     - CI, droop, two extracted eight-channel cores
+
+The phase margin at slow process, -20 C and 1.08 V with bcs passives is 57.8 degrees (signoff/spemux16_bcs.toml in the CI run), where the read switch's pole sits nearest the crossover. The droop row reads a second pair of cells of the eight-channel core 3.2 us after their twins, because the hold of a cell depends on its tile, which is the same in both cores.
+
+A whole sixteen-slot frame at 10 MS/s (CLK at 5 MHz) was run once outside CI on the extracted core, with `signoff sim signoff/spemux16.toml frame16 --at clk_mhz=5`. At typical, the worst slot was 0.536 mV from its final value 75 ns into the slot and within 1 mV from 62.4 ns, at 0.948 mW. At ss, 85 C and 1.08 V it was 0.975 mV at 75 ns, within 1 mV from 74.6 ns (slot 0), with a preset of 24.7 to 25.3 ns. That crossing therefore holds the 10 MS/s aim with almost no margin.
+
+The drawn block is 1018.6 um by 210.7 um (0.215 mm²), from `make layout` with layout/spemux_core16.tcl, which draws with the procedures of the eight-channel core and a tile count of eight. Its pins lie on the same edges as the eight-channel core's. The input channel holds sixteen Metal3 tracks between seventeen vss shields. From the extraction of the CI run's layout, the line carries 266 fF of wiring, VCM 426 fF, sample 229 fF and track 190 fF, each input 307 to 311 fF, and the summing nets of neighbouring pairs 0.22 fF. The extracted core holds 2979 transistors, 97 MIMs, 16 nulling resistors and 7521 wiring capacitors. VDD and VSS are strapped at both ends only, so the middle cells sit about 500 um of Metal1 rail from a strap. The extraction holds no resistance, so no bench shows that rail's drop, and you should strap the rails at the middle as well when you place the block.
+
+.. figure:: spemux_core16.png
+
+   The drawn sixteen-channel core. Written by `make layout-plot` from the GDS that `make layout` draws.
+
+The sixteen-slot sequencer goes through the stock flow as its own run (`make flow16`): 112 cells in 115.65 um square, no routing or antenna violation, and 0.654 ns of setup and 0.061 ns of hold slack at the slow and fast libraries with the 5 % derate, the gating checks of its sixteen read enables included (CI run). In ngspice it acts as two d_cosim instances of the same design on one input vector, one for first, busy, sample and the reads and one for the boosts, because ngspice reads output bits 32 and up of one instance wrongly. The real-number model takes CHANNELS = 16 with the eight-channel fit. The logic bench (`make logic16`) runs the sixteen-slot sequencer test and the bench around the model at 2.5 and 5 MHz, with HOLD at its minimum spacing on both sides of a CLK edge and RESET in mid-frame, and reported no failure and no unknown output in the CI run.
 
 Real-number model
 -----------------

@@ -1,6 +1,6 @@
 # Spemux
 
-Spemux is an eight-channel simultaneous sample-and-hold multiplexer for the telemetry ADC of a multi-phase power-management chip, on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. A rising edge of HOLD samples all eight taps at one instant. The cells are then read one at a time onto a single line, the ADC's 2 pF sampling capacitor, one channel on each CLK edge at 5 MS/s, each settled to 1 mV.
+Spemux is an eight-channel simultaneous sample-and-hold multiplexer for the telemetry ADC of a multi-phase power-management chip, on IHP SG13G2 with sg13_lv devices and one 1.2 V supply. Spemux16 is its sixteen-channel variant on a line twice as long. A rising edge of HOLD samples all eight taps at one instant. The cells are then read one at a time onto a single line, the ADC's 2 pF sampling capacitor, one channel on each CLK edge at 5 MS/s, each settled to 1 mV.
 
 Each channel is a flip-around sample-and-hold cell with its own two-stage Miller amplifier, after the multiplexer in "Low Power, High Dynamic Range Analogue Multiplexer for Multi-Channel Parallel Recording of Neuronal Signals Using Multi-Electrode Arrays" (sections II.A and II.B), moved to a 1.2 V supply and an amplifier input fixed at VCM. A SystemVerilog sequencer opens the sampling switches on HOLD and walks one read enable through the cells on both clock edges, so the line changes channel only on a clock edge. Each amplifier runs at full current only in its own slot and the slot before it, and idles otherwise, so one design meets 5 MS/s and 10 MS/s (CLK at 5 MHz) at about 0.6 mW.
 
@@ -50,6 +50,30 @@ Every figure below comes from one run of `make check` in a clean clone (the whol
 | setup and hold slack, slow and fast libraries, 5 % derate, gating checks included | 0 ns | 0.667 and 0.114 ns | | | flow | routed |
 | routing and antenna violations | 0 | 0 | | | flow | routed |
 
+### Sixteen channels
+
+These figures come from the same run, in build/signoff/spemux16/spec, build/signoff/spemux16_bcs/spec and build/signoff/spemux/spec. "Extracted sixteen-channel core" means the netlist that signoff extracts from the drawn spemux_core16 (its cells.spice begins with "spemux_core16, extracted by Magic"). The far-end deck reads cells 14, 15 and 13 of that core with their enables driven directly. The loop bench holds one schematic cell on the sixteen-channel line, fed by the extracted bias strip of sixteen.
+
+| row | limit | tt | slow | fast | bench | netlist |
+|---|---|---|---|---|---|---|
+| settling16, 150 ns into the slot | 1 mV | 0.0073 mV | 0.0042 mV | 0.0118 mV | frame16 | extracted sixteen-channel core |
+| function, largest slot error, own row | 10 mV | 6.58 mV | 5.56 mV | 7.45 mV | frame16 | extracted sixteen-channel core |
+| history, own row | 1 mV | 0.036 mV | 0.023 mV | 0.196 mV | frame16 | extracted sixteen-channel core |
+| power, own row | 1.6 mW | 0.941 mW | | | frame16 | extracted sixteen-channel core |
+| far-end history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.289 mV | farend | extracted sixteen-channel core |
+| far-end settling at ss, 85 C, 1.08 V, own row | 1 mV | | 0.018 mV | | farend | extracted sixteen-channel core |
+| far-end settling at 10 MS/s, 75 ns, own stretch row | 1 mV | 0.528 mV | | | farend at 5 MHz | extracted sixteen-channel core |
+| phase margin on the sixteen-channel line, own row | 55 deg | 69.0 deg | 66.1 deg | 69.6 deg | loop16 | schematic cell, extracted bias strip |
+| the same at ss, -20 C, 1.08 V with bcs passives, own row | 55 deg | | 57.8 deg | | loop16 (spemux16_bcs) | schematic cell, extracted bias strip |
+| spread of the sixteen full cell currents, own row | 1 % | 0.070 % | 0.059 % | 0.083 % | bias16 | extracted bias strip of sixteen |
+| half-to-half ratio, sigma of ten mismatch samples, own stretch row | 1 % | 1.21 % | | | bias16 | extracted bias strip of sixteen |
+| hold droop over 3.2 us, own row | 0.5 mV | | | 0.167 mV | droop, two cores | extracted eight-channel core |
+| sixteen-slot sequencer bench failures and unknown outputs, own rows | 0 | 0 and 0 | | | logic16 | RTL and model |
+| sixteen-slot setup and hold slack, own rows | 0 ns | 0.654 and 0.061 ns | | | flow16 | routed |
+| sixteen-slot routing and antenna violations, own row | 0 | 0 | | | flow16 | routed |
+
+The half-to-half ratio misses its stretch aim and stands on the pending list. A whole sixteen-slot frame at 10 MS/s, run once outside CI on the extracted core, gave 0.536 mV 75 ns into the worst slot at typical and 0.975 mV at ss, 85 C and 1.08 V (doc/datasheet.rst, Sixteen channels).
+
 The worst slot reaches 1 mV for good 54.9 ns into its 200 ns slot at typical, 65.9 ns at slow and 66.4 ns at fast, and with CLK at 5 MHz 55.5 ns into its 100 ns slot at typical, 66.7 ns at slow, 61.6 ns at fast and 63.9 ns at slow with 85 C, so the same design serves 10 MS/s. `make crossings` runs the shortest benches at the crossings of the ranges, outside CI, and doc/crossings.rst holds its figures.
 
 ![One frame at typical](doc/frame_tt.png)
@@ -89,6 +113,10 @@ The pair tile holds two adjacent cells, 120 um by 135.4 um. From the bottom, it 
 
 signoff/spemux_core.toml checks the core: DRC in the kit's KLayout deck, LVS against ip/spemux_core.sp, extraction, the LEF, the row core_settling and the own rows on summing-net coupling and the spread of the cell currents, and the planted fault read_logic_swapped_pins, which LVS must catch. signoff/spemux_pair.toml checks the drawn pair alone the same way, with its row pair_settling and its planted fault. From the extraction of the core, 0.22 fF joins the summing nets of neighbouring pairs at each of the three tile boundaries and none joins the two summing nets of a pair (wiring bench). The line carries 133 fF of wiring, VCM 214 fF, sample 125 fF and track 104 fF, and every input 162 to 164 fF, 0.6 fF of it to the other inputs (the same extraction, read outside CI).
 
+The sixteen-channel block spemux_core16 is drawn by layout/spemux_core16.tcl with the same procedures and a tile count of eight: eight pair tiles, sixteen control columns, the two-half bias strip spemux_bias16 (960 um by 30 um) and the shared logic, 1018.6 um by 210.7 um. Its input channel holds sixteen tracks between seventeen vss shields, and its line carries 266 fF of wiring. signoff/spemux16.toml checks its DRC, LVS, extraction and LEF with its rows.
+
+![The drawn sixteen-channel core](doc/spemux_core16.png)
+
 ## Pins
 
 | pin | kind | range | notes |
@@ -110,6 +138,8 @@ Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz and 1.8
 
 Each slot opens with the cell's amplifier as a follower driving the line to VCM before its capacitor is flipped. The preset lasts 22.3 to 22.7 ns at typical, 27.3 to 27.7 ns at slow and 19.7 to 20.1 ns at fast (frame bench on the extracted core), timed by a copy of the cell's full bias current that discharges a small MIM. Without it, a cell that holds 0.15 V and is flipped onto a line left at 0.95 V lifts its summing plate above VDD at low supply and loses charge.
 
+The sixteen-channel core has IN0 to IN15 and reads them in slots 0 to 15, 3.2 us at 2.5 MHz. BUSY falls at the end of slot 15, and successive rising edges of HOLD must be at least 4.8 us apart at 2.5 MHz and 2.6 us at 5 MHz.
+
 OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM, and an ADC that samples outside BUSY reads an undefined level.
 
 ## Use
@@ -119,12 +149,14 @@ You need the tools that the chip machines carry: ngspice 45 with Verilator for d
 These commands build and check everything:
 
 ```
-make layout       # draw the core in batch Magic: build/layout/spemux_core.gds and .lef
-make layout-plot  # doc/spemux_core.png and doc/spemux_pair.png from that GDS
+make layout       # draw both cores in batch Magic: build/layout/spemux_core.gds, spemux_core16.gds and their LEFs
+make layout-plot  # doc/spemux_core.png, doc/spemux_core16.png and doc/spemux_pair.png from those GDS files
 make frame-plot   # one frame at typical, and doc/frame_tt.png
 make crossings    # the shortest benches at the crossings of the ranges, outside CI
 make logic        # the sequencer test and the sequencer bench around the model
+make logic16      # the same at sixteen slots
 make flow         # the sequencer through the stock OpenROAD flow, build/flow
+make flow16       # the sixteen-slot sequencer through the same flow, build/flow16
 make model-run    # the model bench at tt, slow and fast, build/model
 make model-fit    # model/spemux_model_fit.svh from the typical model run
 make datasheet-plots  # the datasheet's curves from the typical model run
@@ -137,13 +169,13 @@ make check        # signoff run on every configuration in signoff/, then the scr
 
 | folder | contents |
 |---|---|
-| ip/ | one hand-written SPICE subcircuit a block, from spemux_core down |
-| layout/ | the Magic script that draws spemux_core, and its block files: the pair and its amplifier and switches, the bias strip, the control columns and shared logic, and their leaf blocks |
-| rtl/ | the sequencer and its d_cosim wrapper |
+| ip/ | one hand-written SPICE subcircuit a block, from spemux_core and spemux_core16 down |
+| layout/ | the Magic scripts that draw spemux_core and spemux_core16, and their block files: the pair and its amplifier and switches, the bias strip, the control columns and shared logic, and their leaf blocks |
+| rtl/ | the sequencer, with its slot count as a parameter, and its d_cosim wrappers of eight and sixteen slots |
 | model/ | the real-number model, its typical fit, and the record and replay benches that run it |
 | flow/ | the OpenROAD flow script, configuration and constraints of the sequencer |
 | bench/ | ngspice decks, one a bench, and their shared fixtures |
 | scripts/ | the measurement scripts that the frame, core and feedthrough benches run, the feedthrough and model benches, which run their decks side by side, the core's wiring figures, the spectrum script, the logic bench script, and the GDS post-processing and picture scripts |
-| signoff/ | the locked limits, the configurations of the specification, of the drawn core and of the drawn pair, and the pending list |
+| signoff/ | the locked limits, the configurations of the specification, of the drawn core, of the drawn pair and of the sixteen-channel core, and the pending list |
 | tests/ | tests of the scripts and the sequencer, with their cases, and the planted faults |
 | doc/ | the datasheet, design review, design notes, crossings, CPU times and pictures |
