@@ -76,6 +76,10 @@ xlast low high mid vcmsrc outlast samplesrc lastread2src lastread4src lastread6s
 
 * A 10 ns cap on the step moved no printed level by more than 0.02 mV and the
 * droop by 0.002 mV against a 2 ns cap at fast, and saved a quarter of the CPU.
+* At ff, -20 C and 1.32 V the flip of cell 6 onto the line that cell 4 left
+* stopped with "timestep too small" at VCM, and 10 aF on every node only moved
+* the stop to the flip of cell 0, so every node carries 100 aF.
+.option cshunt=1e-16
 .control
 save outfirst outlast
 tran 0.5n 4760n 0 10n

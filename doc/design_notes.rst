@@ -91,6 +91,9 @@ Far-end history across two positions of a pair
 Far-end deck stopping at a flip
    At typical with 1.08 V the far-end deck stopped with "timestep too small" on the line 19 ns into slot 2, at the flip. It now gives every node 10 aF (`.option cshunt=1e-17`), as the offset bench does, and all its runs complete.
 
+Droop deck stopping at ff, -20 C and 1.32 V
+   Once the droop deck also read cells 6 and 0 for the 3.2 us hold, its run at the crossing of fast process, -20 C and 1.32 V stopped with "timestep too small" at VCM, at the flip of cell 6 onto the line that cell 4 left at 0.95 V. With 10 aF on every node the run stopped at the flip of cell 0 instead. With 100 aF (`.option cshunt=1e-16`) it ran to its end, and so did a trial with 10 aF and a 2 ns step cap, which costs more CPU. The deck keeps 100 aF.
+
 Instances inside a skipped .if branch
    The loop bench first chose the eight- or sixteen-channel line and cell bias with `.if` on a deck parameter. ngspice still resolved the subcircuit named on the skipped branch, so the eight-channel deck stopped on the undefined spemux_cell_bias16. Each deck (loop.sp, noise.sp, loop16.sp) now places its own cell bias and line, and the shared parts stay in bench/spemux_read_loop.inc and bench/spemux_loop.inc.
 
