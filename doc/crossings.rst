@@ -3,7 +3,7 @@ Crossings
 
 The three sign-off corners join each process extreme to its own extremes of temperature, supply and passives: slow process with -20 C, 1.08 V and wcs passives, fast process with 85 C, 1.32 V and bcs passives. The specification allows any combination within its ranges, so the crossings run also pairs them the other way. bench/crossings.toml includes signoff/spemux.toml and adds the corners below. CI never runs it.
 
-The figures below were made on the slot-ahead design before its amplifier and bias block were redrawn in wider fingers. `make crossings` has not been run on the redrawn design, nor on the drawn core, whose extracted netlist the frames now simulate. The frame bench's 10 MS/s run at ss, 85 C and 1.08 V is now an own row of CI (settling_10msps_slow_hot).
+The first section below holds the run on the finished design, the drawn eight-channel core and the sixteen-channel core. The sections after it keep the earlier runs.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,236 @@ The figures below were made on the slot-ahead design before its amplifier and bi
      - 1.32 V
      - wcs
 
-The present results come from one run of ``make crossings JOBS=7`` on the design with slot-ahead bias and the redrawn pair. The frame and droop benches simulate the extracted pair, and the loop, transfer and offset benches one schematic cell. The sections after them keep the results of the first drawn pair, which ran every amplifier at one fixed current.
+Results on the finished design
+------------------------------
+
+These figures come from one run of ``make crossings JOBS=4`` on the finished design (116.7 CPU-minutes and 39.7 minutes on 8 cores). The frames and the droop bench simulate the extracted eight-channel core, the far-end deck the extracted sixteen-channel core, and the bias bench the extracted strip of sixteen. The loop, transfer and offset benches hold one schematic cell, and the sixteen-channel loop bench one schematic cell on the sixteen-channel line fed by the extracted strip of sixteen. Each figure is as the bench printed it in the run folder of its crossing.
+
+Every row was met at every crossing but one case. The droop deck at fast_cold, which now also reads cells 6 and 0 for the 3.2 us hold, stopped with "timestep too small" at the flip of cell 6. The deck now carries 100 aF on every node (see the design notes), and the same command run again on it (``signoff sim bench/crossings.toml droop --corner fast_cold``) met every droop row. That rerun's figures stand in the table, marked. The other six droop runs of the table were made before that change. At the fast corner the change moved the droop from 0.0847 to 0.0851 mV and the droop over 3.2 us from 0.167 to 0.168 mV.
+
+.. list-table:: Cell benches (loop, transfer and offset on one schematic cell, droop on two extracted cores)
+   :header-rows: 1
+
+   * - corner
+     - phase_margin_deg
+     - idle_margin_deg
+     - systematic_offset_mv
+     - error_mv
+     - lag_spread_ns
+     - gain_error_pct
+     - transfer offset_mv
+     - offset_mv
+     - droop_mv
+     - droop_3200_mv
+   * - slow_hot
+     - 73.9
+     - 75.8
+     - 0.56
+     - 0.155
+     - 1.42
+     - -0.341
+     - -0.54
+     - 0.08
+     - 0.045
+     - 0.085
+   * - slow_hot_bcs
+     - 66.7
+     - 74.4
+     - 0.56
+     - 0.149
+     - 1.22
+     - -0.345
+     - -0.78
+     - -0.14
+     - 0.055
+     - 0.102
+   * - fast_low
+     - 72.2
+     - 74.1
+     - 1.07
+     - 0.206
+     - 0.75
+     - -0.354
+     - -0.33
+     - 0.34
+     - 0.073
+     - 0.127
+   * - fast_low_wcs
+     - 78.9
+     - 75.7
+     - 1.07
+     - 0.196
+     - 0.83
+     - -0.350
+     - -0.07
+     - 0.57
+     - 0.061
+     - 0.104
+   * - slow_bcs
+     - 62.4
+     - 75.6
+     - -0.23
+     - 0.072
+     - 1.70
+     - -0.262
+     - -1.64
+     - -1.18
+     - 0.002
+     - 0.008
+   * - fast_cold
+     - 74.3
+     - 75.4
+     - 0.28
+     - 0.101
+     - 0.65
+     - -0.159
+     - -2.44
+     - -2.11
+     - 0.007 (rerun)
+     - 0.004 (rerun)
+   * - fast_wcs
+     - 81.4
+     - 75.5
+     - 1.08
+     - 0.145
+     - 0.66
+     - -0.213
+     - -1.40
+     - -1.04
+     - 0.068
+     - 0.136
+
+.. list-table:: Frame at 2.5 MHz on the extracted eight-channel core, at each crossing's own supply and temperature
+   :header-rows: 1
+
+   * - corner
+     - max_error_mv
+     - settle_error_mv
+     - settle_time_ns
+     - history_mv
+     - power_mw
+     - preset, ns
+   * - slow_hot
+     - 6.00
+     - 0.026
+     - 78.1
+     - 0.062
+     - 0.530
+     - 25.0 to 25.4
+   * - slow_hot_bcs
+     - 6.12
+     - 0.014
+     - 72.0
+     - 0.065
+     - 0.530
+     - 20.7 to 21.0
+   * - fast_low
+     - 6.86
+     - 0.024
+     - 67.1
+     - 0.079
+     - 0.584
+     - 17.7 to 18.0
+   * - fast_low_wcs
+     - 6.65
+     - 0.030
+     - 59.0
+     - 0.068
+     - 0.584
+     - 21.4 to 21.8
+   * - slow_bcs
+     - 5.10
+     - 0.004
+     - 65.7
+     - 0.021
+     - 0.513
+     - 22.7 to 23.1
+   * - fast_cold
+     - 5.69
+     - 0.004
+     - 46.1
+     - 0.028
+     - 0.708
+     - 19.8 to 20.2
+   * - fast_wcs
+     - 6.09
+     - 0.024
+     - 61.8
+     - 0.076
+     - 0.733
+     - 23.9 to 24.4
+
+The worst phase margin is again at slow_bcs, 62.4 degrees, and the largest slot error 6.86 mV at fast_low. The shortest preset, 17.7 ns at fast_low, still keeps history at 0.079 mV.
+
+.. list-table:: Sixteen channels: loop on the sixteen-channel line, bias strip of sixteen, and the far-end deck at 2.5 MHz
+   :header-rows: 1
+
+   * - corner
+     - phase_margin_deg
+     - full_spread_pct
+     - max_error_mv
+     - settle_error_mv
+     - settle_time_ns
+     - history_mv
+     - preset, ns
+   * - slow_hot
+     - 69.9
+     - 0.077
+     - 4.28
+     - 0.018
+     - 81.6
+     - 0.263
+     - 24.7 to 25.0
+   * - slow_hot_bcs
+     - 62.4
+     - 0.077
+     - 4.64
+     - 0.008
+     - 69.2
+     - 0.291
+     - 20.5 to 20.8
+   * - fast_low
+     - 68.1
+     - 0.071
+     - 5.71
+     - 0.018
+     - 65.0
+     - 0.289
+     - 17.4 to 17.7
+   * - fast_low_wcs
+     - 75.2
+     - 0.071
+     - 5.29
+     - 0.023
+     - 73.4
+     - 0.264
+     - 21.1 to 21.4
+   * - slow_bcs
+     - 57.8
+     - 0.059
+     - 3.32
+     - 0.002
+     - 65.3
+     - 0.090
+     - 22.5 to 22.9
+   * - fast_cold
+     - 69.7
+     - 0.066
+     - 4.24
+     - 0.003
+     - 54.9
+     - 0.035
+     - 19.4 to 19.8
+   * - fast_wcs
+     - 77.7
+     - 0.083
+     - 4.88
+     - 0.014
+     - 57.4
+     - 0.118
+     - 23.5 to 23.9
+
+The sixteen-channel line leaves 57.8 degrees at slow_bcs, 2.8 degrees above the row, which signoff/spemux16_bcs.toml holds in CI as an own row. The far-end deck's worst slot reaches 1 mV for good 81.6 ns into its slot at slow_hot, and the far-end history stays within 0.29 mV at every crossing.
 
 Running the crossings
 ---------------------
@@ -58,15 +287,15 @@ You run the whole set with::
 
    make crossings JOBS=3 SIM_FLAGS=--schematic
 
-It runs the shortest bench of each block once at every crossing. The loop, transfer, droop and offset benches write to build/crossings/cells, and the frame to build/crossings/frame_low (the five corners at 1.08 V) and build/crossings/frame_high (the two at 1.32 V). Without SIM_FLAGS, the frame and droop benches simulate the drawn pair wherever signoff/spemux.toml names its layout. The target fails if any row is missed, after every command has run. It takes about 40 minutes on 8 cores.
+It runs the shortest bench of each block once at every crossing. The loop, transfer, droop and offset benches write to build/crossings/cells, and the frame to build/crossings/frame_low (the five corners at 1.08 V) and build/crossings/frame_high (the two at 1.32 V). bench/crossings16.toml adds the same corners to signoff/spemux16.toml, and the sixteen-channel loop and bias benches write to build/crossings/cells16 and the far-end deck to build/crossings/farend_VDD_TEMP, with supply, temperature and clock pinned to each crossing's own. Without SIM_FLAGS, the frame and droop benches simulate the drawn pair wherever signoff/spemux.toml names its layout. The target fails if any row is missed, after every command has run. It takes about 40 minutes on 8 cores.
 
 Two things differ from a sign-off run:
 
 - signoff sim takes no single mismatch sample, so offset runs once with ``--samples 0``. That leaves out the yield row and simulates one cell without mismatch.
 - The rows history_low_supply and the 10 MS/s rows move the supply and the clock. The frame commands pin both to the corner's own values (``--at vdd=1.08 --at clk_mhz=2.5`` or ``--at vdd=1.32 --at clk_mhz=2.5``), so each crossing runs one frame at 2.5 MHz. The row settling_hot_low_supply still adds a frame at 85 C to each slow-process crossing, which at slow_hot and slow_hot_bcs repeats the same condition.
 
-Results with slot-ahead bias
-----------------------------
+Results with slot-ahead bias, before the redraw
+-----------------------------------------------
 
 Every row was met at every crossing. The figures are as the benches printed them, each from the run folder of its crossing under build/crossings. The frame at fast_cold ran out of signoff's half hour while a clean-clone CI run shared the machine, and its figures come from the same command run again alone (``signoff sim bench/crossings.toml frame --corner fast_cold --at vdd=1.32 --at clk_mhz=2.5 --out build/crossings/frame_rerun``), which met every row.
 

@@ -170,6 +170,12 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      - 53.2 dB
      -
      - CI, transfer, schematic
+   * - error of the slots that read 0.13 V and 0.97 V, inputs moving 0.1 V/us at the sampling edge
+     - 5.72 to 5.74 mV and -1.06 to -1.09 mV
+     - 4.89 to 4.90 mV and -2.26 to -2.28 mV
+     - 6.14 to 6.19 mV and -0.80 to -0.90 mV
+     -
+     - CI, frame, extracted
    * - gain error, slope of the best-fit line less one, nine static levels
      - -0.235 %
      - -0.257 %
@@ -215,7 +221,7 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
    * - droop over a 1.6 us frame
      -
      -
-     - 0.086 mV
+     - 0.085 mV
      - 0.5 mV
      - CI, droop on two cores, extracted
    * - phase margin of the read loop, worst of 0.15, 0.55, 0.95 V and the preset
@@ -272,6 +278,8 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives
      -
      - 38 of 40
      - CI, offset, schematic
+
+The error of a slot depends on the level that it holds. The transfer bench holds its inputs still, and its best-fit line has a slope 0.21 to 0.26 % below one with an offset of -1.0 to -2.0 mV at VCM, so the held difference from VCM reads about 0.2 % small. In the frame the inputs move at 0.1 V/us through the sampling edge, the 0.13 V inputs falling and the 0.97 V inputs rising, so the tracking lag of about 12 ns reads about 1.2 mV high on the first and low on the second. The rest of the difference between the two levels in the frame, about 2.5 mV at typical, is not shown by the transfer bench, a schematic cell with still inputs, and was not split further. The finite open-loop gain at the ends of the output range (44.6 dB at 0.95 V at slow) adds a few tenths of a millivolt more at the ends. Each cell also carries its own offset from mismatch (offset bench, 40 samples at slow), so a calibration of gain and offset in the ADC is done per channel.
 
 The held noise is an estimate, because ngspice has no periodic noise analysis. It adds the kT/C noise of the hold capacitor, over the loop's feedback factor, to the .noise of the read loop biased at full current as in a slot. At typical and 0.55 V the noise bench splits it into the input pair (48.3 uV), the mirror load (57.0 uV), the output stage (39.5 uV), the nulling resistor (37.6 uV) and kT/C (68.2 uV).
 
@@ -466,7 +474,7 @@ These figures come from the signoff run of signoff/spemux16.toml in the CI run, 
    * - hold droop over 3.2 us
      -
      -
-     - 0.167 mV
+     - 0.168 mV
      - 0.5 mV
      - CI, droop, two extracted eight-channel cores
 

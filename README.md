@@ -32,7 +32,7 @@ Every figure below comes from one run of `make check` in a clean clone (the whol
 | history, own row | 1 mV | 0.027 mV | 0.016 mV | 0.094 mV | frame | extracted core |
 | history at ff, 85 C, 1.08 V, own row | 1 mV | | | 0.079 mV | frame | extracted core |
 | feedthrough, largest move of a read output | 1 mV | 0.016 mV | 0.014 mV | 0.052 mV | feedthrough | extracted core |
-| hold droop over 1.6 us (and own row at half of it) | 0.5 mV (0.25 mV) | | | 0.086 mV | droop, two cores | extracted core |
+| hold droop over 1.6 us (and own row at half of it) | 0.5 mV (0.25 mV) | | | 0.085 mV | droop, two cores | extracted core |
 | core settling, IN1 then IN2 across a pair boundary | 1 mV | 0.003 mV | 0.0004 mV | 0.008 mV | core | extracted core |
 | summing-net coupling between pairs, own row | 1 fF | 0.22 fF | | | wiring | extracted core |
 | summing-net coupling inside a pair, own row | 1 fF | 0 fF | | | wiring | extracted core |
@@ -67,7 +67,7 @@ These figures come from the same run, in build/signoff/spemux16/spec, build/sign
 | the same at ss, -20 C, 1.08 V with bcs passives, own row | 55 deg | | 57.8 deg | | loop16 (spemux16_bcs) | schematic cell, extracted bias strip |
 | spread of the sixteen full cell currents, own row | 1 % | 0.070 % | 0.059 % | 0.083 % | bias16 | extracted bias strip of sixteen |
 | half-to-half ratio, sigma of ten mismatch samples, own stretch row | 1 % | 1.21 % | | | bias16 | extracted bias strip of sixteen |
-| hold droop over 3.2 us, own row | 0.5 mV | | | 0.167 mV | droop, two cores | extracted eight-channel core |
+| hold droop over 3.2 us, own row | 0.5 mV | | | 0.168 mV | droop, two cores | extracted eight-channel core |
 | sixteen-slot sequencer bench failures and unknown outputs, own rows | 0 | 0 and 0 | | | logic16 | RTL and model |
 | sixteen-slot setup and hold slack, own rows | 0 ns | 0.654 and 0.061 ns | | | flow16 | routed |
 | sixteen-slot routing and antenna violations, own row | 0 | 0 | | | flow16 | routed |
