@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-A CI run must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held to 120 CPU-minutes, user plus system time with its children, as `/usr/bin/time -v` reports it. One ngspice thread runs a simulation.
+A CI run must finish within two hours on a machine of two cores, so the whole of `.ci/run` is held to 165 CPU-minutes, user plus system time with its children, as `/usr/bin/time -v` reports it, and the sixteen-channel configuration within that to 60. Before the sixteen-channel core the whole was held to 120. One ngspice thread runs a simulation.
 
 Total
 -----
@@ -32,10 +32,10 @@ Each figure below is the CPU time (user plus system) of one run of the drawn cor
      - 9
      - 219 s (the steady deck at tt)
      - 32.9
-   * - droop, two extracted cores, 2.76 us
+   * - droop, two extracted cores, 4.76 us, with the reads 3.2 us apart
      - 1
-     - 241 s at fast
-     - 4.0
+     - 386 s at fast (before the deck took 100 aF a node)
+     - 6.4
    * - model bench, five pair runs side by side and the model in Icarus
      - 1, and again for the fault preset_ramp_size
      - 313 s a corner
@@ -68,6 +68,49 @@ Each figure below is the CPU time (user plus system) of one run of the drawn cor
 The rest of the total is the other faults (each reruns a short bench or LVS), the builds, DRC, LVS and extraction of the pair, the bias strip and the core, and the script tests. The core holds 1508 transistors and 3580 wiring capacitors, against 1192 transistors and 2104 capacitors in four extracted pairs, yet a frame takes the same 225 s as on the pairs with schematic control blocks, because those blocks were already in the netlist as transistors.
 
 The droop deck was compared at fast, on the first assembly of the core, with its step capped at 2 ns and at 10 ns. The 10 ns cap took 264 s against 346 s (two runs side by side outside CI), moved the four read levels by 0.02 mV at most and the droop by 0.002 mV, and is kept. The core bench stops 20 ns after slot 2 ends, 2.43 us in, where a first cut ran to 2.63 us.
+
+Sixteen channels
+----------------
+
+The sixteen-channel configuration ran alone with `/usr/bin/time -v signoff run signoff/spemux16.toml -j 3` on 8 cores, before its logic and flow rows moved to signoff/spemux.toml: 3070 s (51.2 CPU-minutes, 3057 s user and 13 s system) and 17.2 minutes. Its extracted core holds 2979 transistors and 7521 wiring capacitors, 1.98 times the eight-channel core's transistors. Each figure below is the CPU time of one run, user plus system, from `/usr/bin/time -v` around `signoff sim` with one job, alone on a core while other runs used other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - count in CI
+     - CPU of one run
+     - CPU-minutes in CI
+   * - frame16, extracted sixteen-channel core, 5.21 us at 2.5 MHz (tt, slow, fast)
+     - 3
+     - 807 s at tt
+     - 40.4
+   * - farend, extracted sixteen-channel core, three slots (tt at 5 MHz, slow at 85 C, fast at 1.08 V)
+     - 3
+     - 117 s at tt
+     - 5.9
+   * - loop16 (and its row at slow with bcs passives, signoff/spemux16_bcs.toml)
+     - 4
+     - 5 s
+     - 0.3
+   * - bias16, extracted strip of sixteen (three corners and ten mismatch samples)
+     - 13
+     - 8.4 s at tt
+     - 1.8
+   * - DRC, LVS, extraction and LEF of the sixteen-channel core and its strip
+     - 1
+     - 77 s
+     - 1.3
+   * - logic16 and flow16, in signoff/spemux.toml, and the fault frame_end_eight_slots
+     - 1 each
+     - 8, 52 and 8 s
+     - 1.1
+   * - droop over 3.2 us, added to the droop deck of the table above (4.76 us against 2.76 us)
+     - 1
+     - 386 s at fast, against 241 s before
+     - 2.4 of the droop line's 6.4
+
+A whole sixteen-slot frame costs 807 s against 225 s for eight slots on the eight-channel core, 3.6 times, from twice the devices and twice the slots. The design plan's estimate, 2 x (71 + 16 x 19) s, was 750 s. A corner of slow process with bcs passives in signoff/spemux16.toml would rerun the locked frame there too (13.5 CPU-minutes), so that phase-margin row stands in a configuration of its own.
 
 Redraw
 ------
