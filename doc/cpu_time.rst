@@ -6,7 +6,11 @@ A CI run must finish within two hours on a machine of two cores, so the whole of
 Total
 -----
 
-The clean-clone run of `.ci/run` on the drawn core (a fresh clone with an empty HOME and a copy of shared/ beside it, on 8 cores, commit 2e09376) took 106.4 CPU-minutes (6339 s user and 44 s system) and 18.1 minutes of wall time. All three configurations ended in SIGNOFF PASS. A second clean-clone run on commit 89ed704, after the model's refit, the documents and the pending list had changed, gave the same values.csv for all three configurations in 104.3 CPU-minutes (6217 s user and 42 s system) and 17.8 minutes. The run before the core was drawn, on the redrawn pair, took 91.2 CPU-minutes and 14.5 minutes. The drawn core added its own configuration (about 9 CPU-minutes), a droop bench on two whole cores in place of four pairs (2 CPU-minutes more), and its wiring, which the frames and feedthrough decks simulate. A machine pinned to two cores was not tried. At 106 CPU-minutes it should end within about an hour, and no bench runs more than five simulations side by side, so none comes near its time-out.
+The clean-clone run of `.ci/run` with the sixteen-channel core (a fresh clone of commit de8e5fe with an empty HOME and a copy of shared/ beside it, on 8 cores, nothing else running) took 174.2 CPU-minutes (10376 s user and 73 s system) and 36.4 minutes of wall time. All five configurations ended in SIGNOFF PASS and 69 script tests passed. That is 9.2 CPU-minutes over the 165 of the budget, and the overrun stands on the pending list. An earlier clean-clone run of commit c10cc64, whose benches are the same, shared its first ten minutes with the last runs of `make crossings` and took 193.3 CPU-minutes (11521 s user and 79 s system) and 41.9 minutes, so CPU time grows when other simulations share the machine. Two cores were not tried. At 174 CPU-minutes and the 1.07 ratio of wall time to half the CPU that the drawn core's two-core run gave, two cores should take about 93 minutes, within CI's two hours.
+
+The sixteen-channel configuration ran alone in 51.2 CPU-minutes (section Sixteen channels), within its 60. The eight-channel configurations grew by the longer droop deck (2.4 CPU-minutes) and the sixteen-slot logic, flow and fault (about 1.1). The rest of the growth over the 104.3 CPU-minutes of the drawn core's run and the 51.2 measured alone, about 14 CPU-minutes, was not measured run by run in CI. Runs that slow one another are the likely cause, since the earlier run shows how much sharing the machine costs, and the three sixteen-channel frames hold about 1 GB each.
+
+The clean-clone run on the drawn core alone (commit 89ed704) took 104.3 CPU-minutes (6217 s user and 42 s system) and 17.8 minutes, and the run before the core was drawn, on the redrawn pair, 91.2 CPU-minutes and 14.5 minutes.
 
 Runs
 ----

@@ -18,7 +18,7 @@ The datasheet, doc/datasheet.rst, tells you how to use the IP: pins, frame timin
 
 ## Results
 
-Every figure below comes from one run of `make check` in a clean clone (the whole of `.ci/run`), which left them in the values.csv of build/signoff/spemux/spec, build/signoff/spemux_core/spec and build/signoff/spemux_pair/spec. The netlist column says what the bench simulated. "Extracted core" means the netlist that signoff extracts from the drawn core, pairs, bias strip, control columns, shared logic and all the wiring between them; the run's cells.spice begins with "spemux_core, extracted by Magic". "Extracted pair" and "extracted bias strip" are the netlists of those blocks alone, taken from the same drawing, with the other blocks as schematics. "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+Every figure below comes from one run of `make check` in a clean clone (the whole of `.ci/run`), which left them in the values.csv of build/signoff/spemux/spec, build/signoff/spemux_core/spec and build/signoff/spemux_pair/spec (and of the two sixteen-channel configurations, below). The run was on commit de8e5fe. The netlist column says what the bench simulated. "Extracted core" means the netlist that signoff extracts from the drawn core, pairs, bias strip, control columns, shared logic and all the wiring between them; the run's cells.spice begins with "spemux_core, extracted by Magic". "Extracted pair" and "extracted bias strip" are the netlists of those blocks alone, taken from the same drawing, with the other blocks as schematics. "Schematic" benches hold one cell with the estimated wiring of bench/spemux_wires.inc. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | tt | slow | fast | bench | netlist |
 |---|---|---|---|---|---|---|
@@ -144,7 +144,7 @@ OUT is valid only during slots. Between frames no cell drives the line, so it fl
 
 ## Use
 
-You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench, and the pending list holds one aim, the preset's span over the corners, which the redraw in wider fingers left outside the 21 to 28 ns that the plan gives. In the last clean-clone run of `make check`, signoff/spemux.toml (the specification on the extracted core), signoff/spemux_core.toml (the drawn core) and signoff/spemux_pair.toml (the drawn pair) all ended in `SIGNOFF PASS`, with every row of the specification and every own row met, all six planted faults caught and 64 script tests passed. The run took 17.8 minutes on 8 cores and 104.3 CPU-minutes, within the 120 CPU-minutes that keep CI within an hour on 2 cores (see doc/cpu_time.rst).
+You need the tools that the chip machines carry: ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and KLayout, the SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Every row that binds has a bench. The pending list holds three items: the preset's span over the corners, which the redraw in wider fingers left outside the 21 to 28 ns that the plan gives, the own stretch row on the half-to-half ratio of the bias strip of sixteen (1.21 % at one sigma against 1 %), and the CPU time of CI. In the last clean-clone run of `make check`, signoff/spemux.toml (the specification on the extracted core), signoff/spemux16.toml and signoff/spemux16_bcs.toml (the sixteen-channel core), signoff/spemux_core.toml (the drawn core) and signoff/spemux_pair.toml (the drawn pair) all ended in `SIGNOFF PASS`, with every row of the specification and every binding own row met, all seven planted faults caught and 69 script tests passed. The run took 36.4 minutes on 8 cores and 174.2 CPU-minutes, 9.2 over the 165 CPU-minutes that keep CI within about 90 minutes on 2 cores (see doc/cpu_time.rst).
 
 These commands build and check everything:
 
