@@ -13,8 +13,9 @@ Spemux sixteen-channel far end
 * cell 14 left, then cell 13, the same position in the pair before, reads
 * 0.15 V after a line at 0.15 V. The two 0.15 V cells differ by the level
 * that the line held before them, so their spread is the history figure.
-* The enables are driven directly, so the deck holds no sequencer. Sampling ends one period before slot 0, and
-* each cell runs at full current from one slot before its own to its end.
+* The enables are driven directly, so the deck holds no sequencer. Sampling
+* ends one period before slot 0, and each cell runs at full current from one
+* slot before its own to its end.
 .param tsample=450n
 .param tstart={tsample + period}
 .param tstop={tstart + 3*slot + 20n}
