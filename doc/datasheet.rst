@@ -54,7 +54,7 @@ Pins
    * - RESET
      - digital input
      - asynchronous, active high
-     - ends any frame and returns the cells to track
+     - assert after power-up; ends any frame and returns the cells to track
    * - OUT
      - analog output
      - 0.15 to 0.95 V
@@ -77,9 +77,9 @@ You must take the channel order from FIRST. Count CLK edges from the one that en
 
 Each slot opens with the cell's amplifier as a follower, which drives the line to VCM for about 22.5 ns at typical (19.7 to 27.7 ns over the corners, 17.7 ns at ff with 1.08 V) before the capacitor is flipped. The line therefore dips to VCM at the start of every slot, whatever the previous channel held.
 
-OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM and keeps whatever charge your ADC leaves on it. An ADC that samples outside BUSY reads an undefined level.
+OUT is valid only during slots. Between frames no cell drives the line, so it keeps the level of the last slot, changed only by whatever charge your ADC leaves on it. An ADC that samples outside BUSY reads an undefined level.
 
-Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz and 1.8 us apart at 5 MHz, which leaves every input at least 400 ns of track. A HOLD edge during a frame is ignored, and so is one in the half period after BUSY falls, because the end-of-frame clear is still asserted then. HOLD has no minimum width, and a HOLD level left high after a frame starts nothing. RESET clears the sequencer at once and leaves the cells tracking. A frame cut by RESET delivers only the slots before it, and you must discard them.
+Successive rising edges of HOLD must be at least 3.2 us apart at 2.5 MHz and 1.8 us apart at 5 MHz, which leaves every input at least 400 ns of track. A HOLD edge during a frame is ignored, and so is one in the half period after BUSY falls, because the end-of-frame clear is still asserted then. HOLD has no minimum width, and a HOLD level left high after a frame starts nothing. RESET clears the sequencer at once and leaves the cells tracking. You must assert RESET after power-up, before the first HOLD, because the sequencer's flops start in any state, and in some of those states BUSY stays high and every HOLD is ignored until RESET. A frame cut by RESET delivers only the slots before it, and you must discard them.
 
 .. figure:: frame_tt.png
 

@@ -311,4 +311,8 @@ The drawn core was run again in a clean clone, and the plan's section on sixteen
      - medium
      - The transfer bench prints the gain error and the offset at VCM of its best-fit line, and the datasheet states them at each corner with the frame's errors at both ends of the range.
      - datasheet, from the transfer and frame benches of the CI run.
-
+   * - R46
+     - Neither document asked for RESET at power-up, where some states lock BUSY high, and both put the idle line near VCM, not at the last slot's level.
+     - low
+     - Both ask for it and state that level.
+     - README and datasheet.

@@ -127,7 +127,7 @@ The sixteen-channel block spemux_core16 is drawn by layout/spemux_core16.tcl wit
 | IBIAS | current input | 10 uA | sunk by an NMOS diode |
 | CLK | digital input | 2.5 MHz, or 5 MHz for 10 MS/s | each edge starts a slot |
 | HOLD | digital input | asynchronous | a rising edge samples every channel |
-| RESET | digital input | asynchronous, active high | ends any frame and returns the cells to track |
+| RESET | digital input | asynchronous, active high | assert after power-up; ends any frame and returns the cells to track |
 | OUT | analog output | 0.15 to 0.95 V | the line |
 | BUSY | digital output | | high from the sampling edge until the last slot ends |
 | FIRST | digital output | | high exactly during slot 0, which reads IN0 |
@@ -140,7 +140,7 @@ Each slot opens with the cell's amplifier as a follower driving the line to VCM 
 
 The sixteen-channel core has IN0 to IN15 and reads them in slots 0 to 15, 3.2 us at 2.5 MHz. BUSY falls at the end of slot 15, and successive rising edges of HOLD must be at least 4.8 us apart at 2.5 MHz and 2.6 us at 5 MHz.
 
-OUT is valid only during slots. Between frames no cell drives the line, so it floats near VCM, and an ADC that samples outside BUSY reads an undefined level.
+OUT is valid only during slots. Between frames no cell drives the line, so it keeps the level of the last slot, changed only by whatever charge your ADC leaves on it. An ADC that samples outside BUSY reads an undefined level.
 
 ## Use
 
